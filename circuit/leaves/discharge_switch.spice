@@ -1,0 +1,8 @@
+* stacked ground switch for the output
+.subckt discharge_switch OUT DIS VP2 VSS
+XMdu OUT VP2 MID MID sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ; gate on VP2 keeps MID below 2 VDD at L3
+XMdl MID DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ; 2 x 0.4 kOhm holds OUT at L0
+* MDU sits in an isolated p-well with its deep n-well on VP2. The kit's well
+* diodes stop ngspice here, so none is instanced: the deep n-well's capacitance is in
+* the wire loads and crestmeas checks the p-well bias.
+.ends

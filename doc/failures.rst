@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each entry is a failure met while bringing up the first transistor-level ladder, with
+its cause and the fix that went in. Figures are from ``signoff sim`` runs of the named
+bench at the typical corner on the schematic.
+
+Flying capacitor of 1.8 pF
+--------------------------
+
+The first staircase drooped far more than planned. The MIM instance carried ``MF=82``
+alone, and ngspice multiplies only by ``m``, so each flying capacitor was one 1.82 pF
+unit. The leaves now give ``MF`` and ``m`` together (82 units, 149 pF), and the schematic
+generator refuses a multiplier without a matching ``m``.
+
+No operating point for the ladder
+---------------------------------
+
+The DC operating point of the whole ladder never converged, through gmin and source
+stepping alike. The floating latches have three solutions each and the upper plates
+have no DC path while a link is off. The staircase, test-mode and power-down benches
+now start parked at L0 from initial conditions (``uic``) on the plates, the latch nodes
+and VBN. The start-up bench needs none, because it starts with VDD at 0 V.
+
+The initial conditions first named ``xdut.xstageK.xshift.q``. Q and QB are ports of the
+shifter, so ngspice names them ``xdut.xstageK.q``, and the wrong names gave an ``.ic``
+syntax error.
+
+The kit's p-well diode stops ngspice
+------------------------------------
+
+With the kit's ``diode_pw2dn`` on the isolated p-wells, every transient stopped within
+the first microsecond with "timestep too small", whether from a supply ramp or from
+initial conditions. Bisection on single wells showed the diode on a floating p-well
+(a cascode source whose switch is off) as enough to stop it, and later the domain
+p-well too, at the top level. Series well resistance, ``gmin``, ``rshunt``, gear and
+folding the perimeter into the area did not help. The ``diode_ps2dn`` diodes (deep
+n-well to substrate) converge and stay in. The p-well diodes are left out of the
+leaves, and ``crestmeas`` checks the bias of every p-well against its deep n-well from
+the waveforms (``pwell_forward_v``), against the 0.4 V junction criterion of the
+plan.
+
+Cascode sources pumped above their deep n-well
+----------------------------------------------
+
+The first run with the p-well check showed CON, the source of MP's turn-on cascode,
+0.72 V above VP in stage 2. When the domain above lifts, the cascode's drain couples
+charge into its source, and with the switch below it off nothing takes it away. CON
+and COFF are now driven both ways by an inverter in the domain (a PMOS to VP beside the
+NMOS switch), so between pulses the cascode sits at zero gate-source voltage.
+
+The shifter cascodes of stage 3 showed the same at L3 to L2 (PCAS 0.68 V over VCAS),
+because VCAS (VP2) falls by VDD while PCAS is left high. Holding PCAS at VCAS was tried
+and fought the latch's low node through the cascode, which raised the supply power to
+28 uW. The cascode p-wells now sit in the stage's deep n-well on VP, which never falls
+below VCAS, and the excursion is 0.4 V.
+
+Trapezoidal ringing on floating series nodes
+--------------------------------------------
+
+With the default trapezoidal integration, the series node of a NAND in the shifter's
+edge detector rang to 24 V and stayed at 7 V, and ``vdev_ratio`` read 13. Every run now
+uses ``method=gear``.
+
+Thin-oxide MP latch over-stressed
+---------------------------------
+
+Entering parallel, MP's turn-on pull-down takes GP to VN while the domain above is still
+on its way down, so the thin-oxide PMOS of the MP latch saw 2.47 V. The MP latch is now
+thick oxide, as every device of MP's gate drive should have been.
+
+Step-down drop across MS3
+-------------------------
+
+In the test-mode bench the 10 pF probe adds to the 5 pF load, and at L2 to L1 the return
+current through MS3 lifted OUT 0.53 V above VP3. MS is now 24 um wide, and MN and MP turn
+on through a 20 um long pull-up loaded by a 34 fF gate, so the current ramps up. The
+excursion is 0.43 V at tt, still over 0.4 V.
+
+Stacked long devices and floating middle nodes
+----------------------------------------------
+
+A slow gate ramp was first built from two 20 um long devices in series, because the
+kit's thin-oxide models stop at 20 um. The middle node, floating while both were off,
+simulated at 60 to 70 V. A single 20 um device with a gate load does the same job.
+
+Supply voltage in the start-up bench
+------------------------------------
+
+``vtop_ratio`` read 3.05 in the start-up bench, because the measurement took VDD as the
+mean over the run, ramp included. It now takes the median.
