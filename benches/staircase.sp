@@ -21,5 +21,7 @@ Vdis dissrc 0 pwl(0 0 1.8u 0 {1.8u+edge} {vdd} {tc0-gap} {vdd} {tc0-gap+edge} 0 
 .control
 run
 write staircase.raw
+* run time for the record, in the run's log
+rusage time trantime
 .endc
 .end

@@ -224,6 +224,34 @@ def report_charge(report, stair):
         report.figure(f"charge_lost_{name}_pc", max(values) * 1e12)
 
 
+# latch margins
+
+LATCH_NODES = {stage: (f"xdut.xstage{stage}.q", f"xdut.xstage{stage}.qb") for stage in (1, 2, 3)}
+TOGGLED_STAGE = {"ser3": 3, "ser2": 2, "ser1": 1, "par1": 1, "par2": 2, "par3": 3}
+
+
+def report_latch_margin(report, stair):
+    """Smallest Q-QB difference, in its held sense, of the latches a step leaves alone."""
+    waves = stair.waves
+    if not all(node in waves for pair in LATCH_NODES.values() for node in pair):
+        return
+    worst = None
+    for step in range(1, len(stair.edges)):
+        toggled = TOGGLED_STAGE[stair.edges[step][1]]
+        start, stop = stair.slot_ends[step - 1], stair.slot_ends[step]
+        margins = []
+        for stage, (q, qb) in LATCH_NODES.items():
+            if stage == toggled:
+                continue
+            t, difference = window(waves.time, waves[q] - waves[qb], start, stop)
+            sense = 1.0 if difference[0] >= 0 else -1.0
+            margins.append(float(np.min(sense * difference)))
+        margin = min(margins)
+        report.figure(f"latch_margin_{step}_v", margin)
+        worst = margin if worst is None else min(worst, margin)
+    report.figure("latch_margin_v", worst)
+
+
 # device voltages
 
 def report_device_voltage(report, waves, vdd, deck_path):
@@ -312,6 +340,7 @@ def measure_staircase(waves, deck_path):
     for index, time in enumerate(settle, start=1):
         report.figure(f"settle_{index}_us", time * 1e6)
     report_charge(report, stair)
+    report_latch_margin(report, stair)
     return report
 
 

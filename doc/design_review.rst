@@ -53,7 +53,8 @@ reason is given.
      - Serious
      - Each latch node carries a 42 fF gate to its own VN, about four times the cascode
        source. MP's cascode sources are driven both ways, so they keep no charge.
-     - ``levels`` at every corner
+     - ``levels`` at every corner; printed ``latch_margin_v``, the smallest Q-QB
+       difference of the latches each step leaves alone
    * - R6
      - The refill of C_2 through MP1 and MN1 adds a slow tail to settling.
      - Serious
@@ -113,8 +114,9 @@ reason is given.
    * - R16
      - CI time.
      - Minor
-     - One staircase takes about a minute on one core, and the fault aims at the
-       power-down bench, which runs at one corner.
+     - One staircase takes 59 s of analysis on one core (run ``sim-tt``), and the whole
+       sign-off 410 s of simulation on 8 cores (run ``ci-620ac3a``). The fault aims at
+       the power-down bench, which runs at one corner.
      - ``.ci/run`` time
    * - R17
      - The sequencer's dead and hold times were never simulated against the shifter.
@@ -128,15 +130,17 @@ reason is given.
      - Serious
      - The shifter pulse (about 20 ns) ends before the dead-time delay lets MS turn on,
        and MS turns on slowly, so the step current ramps up. MOS junctions are in the
-       models; p-well junctions are checked by ``pwell_forward_v``.
-     - ``levels``; ``pwell_forward_v``
+       models; p-well junctions are checked by ``pwell_forward_v`` (our own rows
+       ``pwell_bias`` and ``testmode_pwell_bias``, still open at 0.56 V against 0.4 V).
+     - ``levels``; ``pwell_bias``
    * - S2
      - The device-voltage rows let a 1.8 V device see twice its rating.
      - Serious
-     - The measurement also prints ``vdev_thin_ratio``, the worst thin-oxide terminal
-       pair over its 1.95 V rating, and the MP latch moved to thick oxide. The locked
-       ``vdev_ratio`` is unchanged.
-     - ``vdev_thin_ratio`` (printed, listed as open)
+     - The measurement also gives ``vdev_thin_ratio``, the worst thin-oxide terminal
+       pair over its 1.95 V rating, judged by our own row ``thin_device_voltage``, and the
+       MP latch moved to thick oxide. The locked ``vdev_ratio`` is unchanged. The row is
+       still open at 1.23 (ground-side delay nodes kicked past the rails).
+     - ``thin_device_voltage`` (open)
    * - S3
      - A dwell clamp in microseconds has no clock rate to count from.
      - Serious

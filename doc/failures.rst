@@ -77,12 +77,38 @@ current through MS3 lifted OUT 0.53 V above VP3. MS is now 24 um wide, and MN an
 on through a 20 um long pull-up loaded by a 34 fF gate, so the current ramps up. The
 excursion is 0.43 V at tt, still over 0.4 V.
 
+Thin-oxide delay devices kicked below VSS
+-----------------------------------------
+
+The thin-oxide row (our own, from the design review) reads 1.12 to 1.23 times the
+1.95 V rating. The worst device is always in a ground-side edge detector: when an input
+edge arrives, the channel charge of the 8 um device that was on couples into the delay
+node and kicks it about 0.5 V past the rail. Making the device that turns off short
+(0.5 um) removed the kick, but it also shortened the pulse, and at ff_cold and ff_hot
+the stage-3 latch no longer flipped (no step at all). That change was reverted, and the
+row stays open.
+
 Stacked long devices and floating middle nodes
 ----------------------------------------------
 
 A slow gate ramp was first built from two 20 um long devices in series, because the
 kit's thin-oxide models stop at 20 um. The middle node, floating while both were off,
 simulated at 60 to 70 V. A single 20 um device with a gate load does the same job.
+
+Devices with no model bin
+-------------------------
+
+A 40 um long thin-oxide device has no model in the kit (the bins stop at 20 um), and a
+0.42 um wide, 20 um long one stops ngspice at both slow corners ("Pclm is not positive").
+The long devices are now at most 10 um long, or 0.5 um wide where they are 20 um long.
+
+Slow corners with starved delays
+--------------------------------
+
+At ss_cold the ladder did not step at all. The edge detectors' 20 um long stages made a
+pulse of several hundred nanoseconds, and the thick-oxide reference switch had so little
+overdrive that the mirror ran at a tenth of its current. The delay stages are now 8 um
+long into a 34 fF load, and the reference switch is thin oxide.
 
 Supply voltage in the start-up bench
 ------------------------------------

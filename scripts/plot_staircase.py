@@ -31,14 +31,17 @@ def main():
         print(f"plot_staircase: {error}", file=sys.stderr)
         return 1
 
-    figure, axis = plt.subplots(figsize=(7.5, 3.6), dpi=100)
-    for label, values in traces:
-        axis.plot(time_us, values, linewidth=1.0 if label == "OUT" else 0.7, label=label)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title(f"crest-ladder staircase, {Path(args.run_dir).name}, 5 pF + 1 kOhm, 50 kHz")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(loc="upper right", fontsize=8, ncol=5)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7.5, 4.8), dpi=100)
+    top.plot(time_us, traces[0][1], linewidth=1.0, color="black")
+    top.set_ylabel("OUT (V)")
+    top.set_title(f"crest-ladder staircase, {Path(args.run_dir).name}, 5 pF + 1 kOhm, 50 kHz")
+    for label, values in traces[1:]:
+        bottom.plot(time_us, values, linewidth=0.8, label=label)
+    bottom.set_ylabel("plates (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(loc="center left", bbox_to_anchor=(1.0, 0.5), fontsize=8)
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(args.png)
     return 0

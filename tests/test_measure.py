@@ -421,3 +421,23 @@ def test_cli_missing_vdd(tmp_path, synth):
     result = run_cli("powerdown", "--dir", str(folder))
     assert result.returncode != 0
     assert "'vdd' is missing" in result.stderr
+
+
+# latch margins
+
+@pytest.mark.parametrize("dip_step, expected", [(1, 0.7), (6, 0.7), (5, 1.8)])
+def test_latch_margin_counts_held_latches_only(tmp_path, synth, dip_step, expected):
+    # Stage 2's latch dips to 0.7 V of margin inside one step's window. Steps 1 and 6
+    # leave stage 2 alone, so the dip counts; step 5 flips stage 2, so it does not.
+    time, vectors, answers = synth.staircase()
+    for stage in (1, 2, 3):
+        vectors[f"v(xdut.xstage{stage}.q)"] = np.full_like(time, 1.8)
+        vectors[f"v(xdut.xstage{stage}.qb)"] = np.zeros_like(time)
+    edges, ends = answers.edges, answers.ends
+    middle = 0.5 * (edges[dip_step - 1] + ends[dip_step])
+    flat = np.abs(time - middle) < 0.1e-6
+    vectors["v(xdut.xstage2.q)"][flat] = 0.7
+    folder = synth.write_run(tmp_path / "run", "staircase", time, vectors)
+    values = figures_of(measure("staircase", str(folder)))
+    assert values["latch_margin_v"] == pytest.approx(expected, abs=1e-9)
+    assert values[f"latch_margin_{dip_step}_v"] == pytest.approx(expected, abs=1e-9)
