@@ -22,7 +22,7 @@ TERMINAL_NAMES = (
 WELL_JUNCTIONS = {
     "level_shifter": (("scas", "vp"), ("pcas", "vp")),
     "switch_cell": (("con", "vp"), ("coff", "vp"), ("vnu", "vpu"), ("vn", "vp")),
-    "discharge_switch": (("mid", "vp2"),),
+    "discharge_switch": (("mid", "out"),),
 }
 
 

@@ -31,14 +31,15 @@ reason is given.
      - Serious
      - Every device of MP's gate drive is thick oxide, and the two pull-downs from
        domain k reach the upper latch through cascodes with their gate on VP_k. MS is
-       24 um wide and MN and MP turn on slowly, so the return current ramps up.
+       30 um wide and MN and MP turn on slowly, so the return current ramps up.
      - ``vdev_ratio`` on all three benches; ``pwell_forward_v`` (OUT over VP3)
    * - R3
      - Isolated p-wells with their deep n-well on VDD conduct at L3.
      - Serious
-     - MDU's deep n-well is on VP2. The shifter cascodes sit in the stage's deep n-well
-       on VP rather than on VCAS, because VP never falls below VCAS and so also covers
-       the VCAS step at L3 to L2. The kit's ``diode_ps2dn`` is in every schematic. The
+     - MDU's deep n-well is on OUT rather than VP2, because MID charges to nearly VP2
+       at L3 and is left there when VP2 steps down, while OUT never falls below MID. The
+       shifter cascodes sit in the stage's deep n-well on VP rather than on VCAS, because
+       VP never falls below VCAS and so also covers the VCAS step at L3 to L2. The kit's ``diode_ps2dn`` is in every schematic. The
        kit's ``diode_pw2dn`` stops ngspice and is left out, so the p-well bias is
        checked from the waveforms instead (see the failures note).
      - ``pwell_forward_v`` on all three benches; ``top_level``; ``testmode_droop``
@@ -58,7 +59,7 @@ reason is given.
    * - R6
      - The refill of C_2 through MP1 and MN1 adds a slow tail to settling.
      - Serious
-     - MS and MP are 24 and 16 um (under 1.2 kOhm at ss_hot), and MN is 3 um, weaker
+     - MS and MP are 30 and 16 um (under 1.2 kOhm at ss_hot), and MN is 3 um, weaker
        than MP.
      - ``settling`` at every corner
    * - R7
@@ -114,8 +115,9 @@ reason is given.
    * - R16
      - CI time.
      - Minor
-     - One staircase takes 59 s of analysis on one core (run ``sim-tt``), and the whole
-       sign-off 410 s of simulation on 8 cores (run ``ci-620ac3a``). The fault aims at
+     - One staircase takes 61 s of analysis on one core (run ``sim-tt``), and the whole
+       sign-off about 380 s of simulation on 8 cores (run ``ci-final``, the CI run of the
+       commit carrying this table). The fault aims at
        the power-down bench, which runs at one corner.
      - ``.ci/run`` time
    * - R17

@@ -55,6 +55,14 @@ and fought the latch's low node through the cascode, which raised the supply pow
 28 uW. The cascode p-wells now sit in the stage's deep n-well on VP, which never falls
 below VCAS, and the excursion is 0.4 V.
 
+MDU's p-well over VP2
+---------------------
+
+With the discharge pair off at L3, MDU's source (MID, also its p-well) charges through
+subthreshold current to within 50 mV of VP2. When VP2 steps down by VDD at L3 to L2, MID
+stays behind and sat 0.56 V over VP2 at ff_hot, which would forward-bias a deep n-well
+on VP2. MDU's deep n-well is now on OUT, which never falls below MID.
+
 Trapezoidal ringing on floating series nodes
 --------------------------------------------
 
@@ -73,9 +81,9 @@ Step-down drop across MS3
 -------------------------
 
 In the test-mode bench the 10 pF probe adds to the 5 pF load, and at L2 to L1 the return
-current through MS3 lifted OUT 0.53 V above VP3. MS is now 24 um wide, and MN and MP turn
-on through a 20 um long pull-up loaded by a 34 fF gate, so the current ramps up. The
-excursion is 0.43 V at tt, still over 0.4 V.
+current through MS3 lifted OUT 0.53 V above VP3. MS went from 16 to 24 um, and MN and MP
+now turn on through a 10 um long pull-up loaded by a 34 fF gate, so the current ramps up.
+That left 0.43 V at ff_hot, still over the 0.4 V criterion, and MS went to 30 um.
 
 Thin-oxide delay devices kicked below VSS
 -----------------------------------------

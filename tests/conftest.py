@@ -25,7 +25,7 @@ CELLS = """\
 .subckt crest_ladder vdd out ser1 par1 vss
 xstage1 vdd out ser1 mid1 stage
 xstage2 vdd mid1 par1 vss stage
-xdis out mid1 discharge_switch
+xdis mid1 out discharge_switch
 .ends crest_ladder
 
 .subckt discharge_switch out vp2

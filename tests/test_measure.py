@@ -298,7 +298,8 @@ def test_device_voltage_worst_either_order(tmp_path, synth, peak_stage2, ratio, 
 
 @pytest.mark.parametrize("bump_at, expected", [(1e-6, 0.45), (9e-6, 0.45), (None, -0.3)])
 def test_pwell_forward_bias(tmp_path, synth, bump_at, expected):
-    # MID sits 0.3 V under its deep n-well (mid1) except for a 0.75 V bump, early or late.
+    # MID sits 0.3 V under its deep n-well (the cell's OUT port, on mid1 here) except
+    # for a 0.75 V bump, early or late.
     (tmp_path / "run.sp").write_text(synth.RUN_DECK)
     (tmp_path / "cells.spice").write_text(synth.CELLS)
     waves = stress_waves(0.0)

@@ -3,7 +3,7 @@
 * flying capacitor, bottom plate on VN
 XCfly VP VN sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=82 m=82 ; 82 units of 1.82 pF, 149 pF
 * link switches
-XMs VNU GS VP VP sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ; 0.8 kOhm at ss_hot, keeps its share of a step-down drop low
+XMs VNU GS VP VP sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 ; 0.65 kOhm at ss_hot, keeps its share of a step-down drop under 0.4 V
 XMn VNU GN VN VN sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ; weaker than MP so C above refills fast
 XMp VP GP VPU VPU sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ; in the VPU deep n-well, 1.2 kOhm at ss_hot
 * MP gate latch, supplied by the domain above, thick oxide because both its

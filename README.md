@@ -39,26 +39,27 @@ judged here on the schematic, and stay open until the layout exists.
 | Row (specification unless marked own) | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Settled levels on their intended step | at least 7 | levels | 7 | 7 | 7 | 7 | 7 |
-| Top level over VDD | at least 2.65 | x VDD | 2.876 | 2.889 | 2.888 | 2.862 | 2.862 |
-| Worst step against the mean step | at most 8 | % | 4.53 | 4.05 | 4.03 | 5.10 | 5.10 |
-| PRF, 5 pF, 50 kHz | at least 1.3 | | 1.59 | 1.64 | 1.59 | 1.57 | 1.53 |
-| Supply power, full amplitude | at most 8 at tt | uW | 4.22 | 3.69 | 3.79 | 4.96 | 5.09 |
+| Top level over VDD | at least 2.65 | x VDD | 2.876 | 2.889 | 2.888 | 2.861 | 2.861 |
+| Worst step against the mean step | at most 8 | % | 4.53 | 4.06 | 4.04 | 5.10 | 5.10 |
+| PRF, 5 pF, 50 kHz | at least 1.3 |  | 1.58 | 1.63 | 1.58 | 1.56 | 1.53 |
+| Supply power, full amplitude | at most 8 at tt | uW | 4.24 | 3.70 | 3.80 | 5.00 | 5.10 |
 | Settling to 1% of the step | at most 1 | us | 0.40 | 0.46 | 0.49 | 0.28 | 0.37 |
 | Device voltage, staircase | at most 2 | x VDD | 1.85 | 1.69 | 1.90 | 1.78 | 1.92 |
-| Top level after start-up from empty capacitors | at least 2.65 | x VDD | 2.876 | 2.889 | 2.888 | 2.862 | 2.862 |
+| Top level after start-up from empty capacitors | at least 2.65 | x VDD | 2.876 | 2.889 | 2.888 | 2.861 | 2.861 |
 | Device voltage, start-up | at most 2 | x VDD | 1.85 | 1.69 | 1.90 | 1.78 | 1.92 |
 | Test-mode droop over 10 us, probe attached | at most 3 | % | 1.09 | 0.99 | 0.99 | 0.67 | 1.21 |
 | Device voltage, test mode and reset walk-down | at most 2 | x VDD | 1.80 | 1.65 | 1.86 | 1.29 | 1.86 |
-| Power-down current | at most 100 at ff_hot | nA | | | | | 2.6 |
-| P-well forward bias, staircase (own) | at most 0.4 | V | 0.38 | 0.24 | 0.45 | 0.52 | 0.56 |
-| P-well forward bias, test mode (own) | at most 0.4 | V | 0.47 | 0.41 | 0.48 | 0.44 | 0.54 |
-| Thin-oxide voltage over its 1.95 V rating (own) | at most 1 | | 1.12 | 1.07 | 1.06 | 1.22 | 1.23 |
+| Power-down current | at most 100 at ff_hot | nA |  |  |  |  | 2.6 |
+| P-well forward bias, staircase (own) | at most 0.4 | V | 0.36 | 0.25 | 0.32 | 0.52 | 0.27 |
+| P-well forward bias, test mode (own) | at most 0.4 | V | 0.39 | 0.38 | 0.35 | 0.38 | 0.38 |
+| Thin-oxide voltage over its 1.95 V rating (own) | at most 1 |  | 1.12 | 1.07 | 1.06 | 1.22 | 1.23 |
 
-The mismatch run (16 fixed seeds at tt) gives a worst step deviation of 4.53%, against 8%.
-The stretch PRF of 1.8 is missed at 1.59. The model, sequencer and flow rows have no bench
-yet. All figures come from the schematic, from run `ci-620ac3a`: `.ci/run` on a clean clone
-of commit 620ac3a, which ended `SIGNOFF OPEN` after 410 s of simulation on 8 cores. One
-staircase run at tt takes 59 s of ngspice analysis on one core (the `Total analysis time`
+The mismatch run (16 fixed seeds at tt) gives a worst step deviation of 4.54%, against 8%.
+The stretch PRF of 1.8 is missed at 1.58. The model, sequencer and flow rows have no bench
+yet. All figures come from the schematic, from run `ci-final`: `.ci/run` on a clean clone
+of the commit that carries this README, which ends `SIGNOFF OPEN` after about 380 s of
+simulation on 8 cores. One
+staircase run at tt takes 61 s of ngspice analysis on one core (the `Total analysis time`
 line of its `run.log`, run `sim-tt` of `signoff sim signoff/crest_ladder.toml staircase
 --corner tt`), within the 3 minutes budgeted.
 
