@@ -130,8 +130,9 @@ reason is given.
      - A step up pulls the parallel stages below VSS, which can flip stage 3's latch
        while its pulse is still on, and forward-biases junctions.
      - Serious
-     - The shifter pulse (about 20 ns) ends before the dead-time delay lets MS turn on,
-       and MS turns on slowly, so the step current ramps up. MOS junctions are in the
+     - The shifter latch flips only at the end of its pulse (40 to 80 ns over the
+       corners), and MS then waits a further 40 to 90 ns of dead time, so the pulse is
+       over before MS starts its slow turn-on (stage 3, run ``ci-final``). MOS junctions are in the
        models; p-well junctions are checked by ``pwell_forward_v`` (our own rows
        ``pwell_bias`` and ``testmode_pwell_bias``, still open at 0.56 V against 0.4 V).
      - ``levels``; ``pwell_bias``

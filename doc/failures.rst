@@ -3,7 +3,7 @@ Design failures
 
 Each entry is a failure met while bringing up the first transistor-level ladder, with
 its cause and the fix that went in. Figures are from ``signoff sim`` runs of the named
-bench at the typical corner on the schematic.
+bench on the schematic, at the corner given, or at tt where none is given.
 
 Flying capacitor of 1.8 pF
 --------------------------

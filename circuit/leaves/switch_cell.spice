@@ -9,9 +9,9 @@ XMp VP GP VPU VPU sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ; in the VPU deep n-we
 * MP gate latch, supplied by the domain above, thick oxide because both its
 * nodes are pulled from the domain below
 XMua_p GP GPB VPU VPU sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ; thick oxide, GP is pulled to VN while VPU is still high
-XMua_n GP GPB VNU VNU sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+XMua_n GP GPB VNU VNU sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ; holds GP at VNU while MP is on
 XMub_p GPB GP VPU VPU sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ; weak so the off pulse wins
-XMub_n GPB GP VNU VNU sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+XMub_n GPB GP VNU VNU sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ; holds GPB at VNU while MP is off
 * MP on, held by GN through a cascode on VP
 XMcon GP VP CON CON sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ; GP reaches VP+VDD, cascode keeps CON below VP
 XMswon CON GN VN VN sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ; beats MUA_P about 2:1
