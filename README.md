@@ -27,7 +27,7 @@ Sections III and IV) from 16 stages at 100 V down to 3 stages at 5.4 V.
 Each stage is one `stage` subcircuit: a `switch_cell` (flying capacitor, MS, MN, MP and MP's
 gate latch in the domain above), a pulsed cascode `level_shifter` and a break-before-make
 `gate_driver`. The sequencer, the real-number model and the layout of the stage are not
-built yet; see Status.
+built yet; `signoff/pending` lists them.
 
 ## Results
 
@@ -57,9 +57,8 @@ judged here on the schematic, and stay open until the layout exists.
 The mismatch run (16 fixed seeds at tt) gives a worst step deviation of 4.54%, against 8%.
 The stretch PRF of 1.8 is missed at 1.58. The model, sequencer and flow rows have no bench
 yet. All figures come from the schematic, from run `ci-final`: `.ci/run` on a clean clone
-of the commit that carries this README, which ends `SIGNOFF OPEN` after about 380 s of
-simulation on 8 cores. One
-staircase run at tt takes 61 s of ngspice analysis on one core (the `Total analysis time`
+of the commit that carries this README, which ends `SIGNOFF OPEN` after 380 to 410 s of
+simulation on 8 cores. One staircase run at tt takes 61 s of ngspice analysis on one core (the `Total analysis time`
 line of its `run.log`, run `sim-tt` of `signoff sim signoff/crest_ladder.toml staircase
 --corner tt`), within the 3 minutes budgeted.
 
