@@ -39,9 +39,11 @@ reason is given.
      - MDU's deep n-well is on OUT rather than VP2, because MID charges to nearly VP2
        at L3 and is left there when VP2 steps down, while OUT never falls below MID. The
        shifter cascodes sit in the stage's deep n-well on VP rather than on VCAS, because
-       VP never falls below VCAS and so also covers the VCAS step at L3 to L2. The kit's ``diode_ps2dn`` is in every schematic. The
+       VP never falls below VCAS and so also covers the VCAS step at L3 to L2. The
        kit's ``diode_pw2dn`` stops ngspice and is left out, so the p-well bias is
-       checked from the waveforms instead (see the failures note).
+       checked from the waveforms instead, and ``diode_ps2dn`` is not back in yet, so
+       the deep n-well capacitance is an estimate in the wire loads (see the failures
+       note; listed as open).
      - ``pwell_forward_v`` on all three benches; ``top_level``; ``testmode_droop``
    * - R4
      - A reset or ``enable`` drop at L3 crowbars VDD into the discharge pair.

@@ -34,11 +34,16 @@ the first microsecond with "timestep too small", whether from a supply ramp or f
 initial conditions. Bisection on single wells showed the diode on a floating p-well
 (a cascode source whose switch is off) as enough to stop it, and later the domain
 p-well too, at the top level. Series well resistance, ``gmin``, ``rshunt``, gear and
-folding the perimeter into the area did not help. The ``diode_ps2dn`` diodes (deep
-n-well to substrate) converge and stay in. The p-well diodes are left out of the
-leaves, and ``crestmeas`` checks the bias of every p-well against its deep n-well from
-the waveforms (``pwell_forward_v``), against the 0.4 V junction criterion of the
+folding the perimeter into the area did not help. The p-well diodes are left out of
+the leaves, and ``crestmeas`` checks the bias of every p-well against its deep n-well
+from the waveforms (``pwell_forward_v``), against the 0.4 V junction criterion of the
 plan.
+
+The ``diode_ps2dn`` diodes (deep n-well to substrate) converged at first. At the cold
+corners ngspice then stopped at the initial point and named a ``diode_ps2dn`` instance,
+so they were taken out and their capacitance went into the wire loads as estimates.
+That failure turned out to be a model bin (see below), and the ``diode_ps2dn`` diodes
+have not been tried again since. Putting them back is listed as open.
 
 Cascode sources pumped above their deep n-well
 ----------------------------------------------

@@ -43,9 +43,9 @@ XMsw_p PCAS PPULSE PSINK VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ; drain reac
 * falls below VCAS, so the p-wells stay reverse-biased when VCAS steps down
 XMcas_s QB VCAS SCAS SCAS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ; body on source, so drain to body stays under 2 VDD
 XMcas_p Q VCAS PCAS PCAS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ; body on source, so drain to body stays under 2 VDD
-* The kit's well diodes stop ngspice on these floating p-wells, so none is
-* instanced: the deep n-well's capacitance is in the wire loads and crestmeas
-* checks the p-well bias.
+* The kit's p-well diode stops ngspice on these floating p-wells, so no well
+* diode is instanced: the deep n-well's capacitance is in the wire loads and
+* crestmeas checks the p-well bias.
 * floating weak latch, powers up parallel
 XMl_pq Q QB VP VP sky130_fd_pr__pfet_01v8 W=0.42 L=8 ; weaker than a 10 uA pulse at ff_cold
 XMl_nq Q QB VN VN sky130_fd_pr__nfet_01v8 W=0.84 L=4 ; stronger side pulls Q low at power-up

@@ -21,7 +21,7 @@ XMcoff GPB VP COFF COFF sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ; GPB reaches VP+
 XMswoff COFF POFF VN VN sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ; beats the weak MUB_P
 XMholdoff COFF POFF VP VP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ; holds COFF at VP between pulses
 * The domain's p-wells sit in a deep n-well on VP, and the MP latch and MP in one on
-* VPU, kept out from under the capacitor. The kit's well diodes stop ngspice in this
-* cell, so none is instanced: the deep n-wells' capacitance is in the wire loads and
-* crestmeas checks every p-well's bias.
+* VPU, kept out from under the capacitor. The kit's p-well diode stops ngspice in
+* this cell, so no well diode is instanced: the deep n-wells' capacitance is in the
+* wire loads and crestmeas checks every p-well's bias.
 .ends
