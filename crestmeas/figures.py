@@ -243,7 +243,7 @@ def report_latch_margin(report, stair):
         for stage, (q, qb) in LATCH_NODES.items():
             if stage == toggled:
                 continue
-            t, difference = window(waves.time, waves[q] - waves[qb], start, stop)
+            _, difference = window(waves.time, waves[q] - waves[qb], start, stop)
             sense = 1.0 if difference[0] >= 0 else -1.0
             margins.append(float(np.min(sense * difference)))
         margin = min(margins)

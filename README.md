@@ -54,6 +54,9 @@ judged here on the schematic, and stay open until the layout exists.
 | P-well forward bias, test mode (own) | at most 0.4 | V | 0.39 | 0.38 | 0.35 | 0.38 | 0.38 |
 | Thin-oxide voltage over its 1.95 V rating (own) | at most 1 |  | 1.12 | 1.07 | 1.06 | 1.22 | 1.23 |
 
+The power-down figure includes about 1.3 nA drawn by the simulator's 1 TOhm shunt on
+every node: the same bench without it gives 1.3 nA (run `sim-noshunt`, `signoff sim` of
+the powerdown bench at ff_hot with `rshunt` removed from a copy of the configuration).
 The mismatch run (16 fixed seeds at tt) gives a worst step deviation of 4.54%, against 8%.
 The stretch PRF of 1.8 is missed at 1.58. The model, sequencer and flow rows have no bench
 yet. All figures come from the schematic, from run `ci-final`: `.ci/run` on a clean clone
