@@ -118,7 +118,7 @@ reason is given.
      - CI time.
      - Minor
      - One staircase takes 61 s of analysis on one core (run ``sim-tt``), and the whole
-       sign-off 370 to 410 s of simulation on 8 cores (run ``ci-final``, the CI run of the
+       sign-off 365 to 410 s of simulation on 8 cores (run ``ci-final``, the CI run of the
        commit carrying this table). The fault aims at
        the power-down bench, which runs at one corner.
      - ``.ci/run`` time

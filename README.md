@@ -60,7 +60,7 @@ the powerdown bench at ff_hot with `rshunt` removed from a copy of the configura
 The mismatch run (16 fixed seeds at tt) gives a worst step deviation of 4.54%, against 8%.
 The stretch PRF of 1.8 is missed at 1.58. The model, sequencer and flow rows have no bench
 yet. All figures come from the schematic, from run `ci-final`: `.ci/run` on a clean clone
-of the commit that carries this README, which ends `SIGNOFF OPEN` after 370 to 410 s of
+of the commit that carries this README, which ends `SIGNOFF OPEN` after 365 to 410 s of
 simulation on 8 cores. One staircase run at tt takes 61 s of ngspice analysis on one core (the `Total analysis time`
 line of its `run.log`, run `sim-tt` of `signoff sim signoff/crest_ladder.toml staircase
 --corner tt`), within the 3 minutes budgeted.
