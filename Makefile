@@ -1,18 +1,18 @@
-# crest-ladder build: leaf schematics, their netlists, and the runs around them
+# crest-ladder build: leaf netlists from their schematics, and the runs around them
 
 PDK_ROOT ?= /opt/pdk
 LEAVES := switch_cell level_shifter gate_driver discharge_switch bias_mirror
-XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/crest_ladder.toml
 CORNER ?= tt
 
-SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup schematics netlists check-netlists test signoff staircase clean
+.PHONY: all setup netlists test signoff staircase figures clean
 
-all: setup netlists check-netlists
+all: setup netlists
 
 # Python packages the measurement and the plot import, and the folder xschem wants in HOME
 setup: build/.setup
@@ -21,11 +21,7 @@ build/.setup: requirements.txt
 	mkdir -p $(HOME)/.xschem build
 	touch $@
 
-schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
-
-xschem/%.sch: circuit/leaves/%.spice scripts/spice2sch.py
-	python3 scripts/spice2sch.py $< $@
 
 # xschem can exit 0 without writing, so a stale netlist is removed first
 build/xschem/%.spice: xschem/%.sch
@@ -34,12 +30,7 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	test -s $@ && grep -q '^\.ends' $@
 
-check-netlists: $(NETLISTS)
-	for leaf in $(LEAVES); do \
-	  python3 scripts/netlist_compare.py circuit/leaves/$$leaf.spice build/xschem/$$leaf.spice || exit 1; \
-	done
-
-# the project's test command: measurement and generator tests, then the whole sign-off
+# the project's test command: measurement tests, then the whole sign-off
 test: all
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
@@ -52,6 +43,15 @@ staircase: all
 	@# a missed row still leaves the waveforms to plot, so its exit status is not fatal here
 	-signoff sim $(CONFIG) staircase --corner $(CORNER) --samples 0
 	python3 scripts/plot_staircase.py build/signoff/crest_ladder.sim.staircase/spec/staircase/$(CORNER) doc/staircase_$(CORNER).png
+
+# the level shifter's schematic for the README, exported by xschem and rendered with its text
+figures: doc/level_shifter.png
+doc/level_shifter.png: xschem/level_shifter.sch
+	mkdir -p build/figures $(HOME)/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --svg --plotfile build/figures/level_shifter.svg $<
+	rsvg-convert -b white -w 2400 build/figures/level_shifter.svg -o build/figures/level_shifter.png
+	pngquant --force --quality 60-90 --output $@ build/figures/level_shifter.png
 
 clean:
 	rm -rf build

@@ -405,11 +405,70 @@ def measure_powerdown(waves, deck_path=None):
     return report
 
 
+# latch set margin
+
+SET_PULSE = "xshift.spulse"
+RESET_PULSE = "xshift.ppulse"
+
+
+def first_pulse(waves, node, vdd, after):
+    """Start and end of the first pulse on a node that starts after a given time."""
+    starts = crossings(waves.time, waves[node], vdd / 2, rising=True)
+    starts = starts[starts > after]
+    if len(starts) == 0:
+        raise MeasureError(f"no pulse on {node} after {after * 1e6:.4f} us")
+    ends = crossings(waves.time, waves[node], vdd / 2, rising=False)
+    ends = ends[ends > starts[0]]
+    if len(ends) == 0:
+        raise MeasureError(f"the pulse on {node} from {starts[0] * 1e6:.4f} us never ends")
+    return starts[0], ends[0]
+
+
+def flip_time(waves, vdd, start, stop, to_series):
+    """Time from a pulse's start until Q and QB have both crossed mid-supply, or None."""
+    q = crossings(waves.time, waves["q"], vdd / 2, rising=to_series)
+    qb = crossings(waves.time, waves["qb"], vdd / 2, rising=not to_series)
+    q = q[(q > start) & (q < stop)]
+    qb = qb[(qb > start) & (qb < stop)]
+    if len(q) == 0 or len(qb) == 0:
+        return None
+    return max(q[0], qb[0]) - start
+
+
+def measure_latch(waves, deck_path=None):
+    """Each pulse's length over the time the latch takes to cross over.
+
+    The run sets the latch with its first SER pulse and resets it with the first PAR
+    pulse after that. A latch that never crosses over scores a margin of zero.
+    """
+    report = Report()
+    vdd = supply_voltage(waves)
+    set_start, set_end = first_pulse(waves, SET_PULSE, vdd, waves.time[0])
+    reset_start, reset_end = first_pulse(waves, RESET_PULSE, vdd, set_end)
+
+    margins = []
+    for name, (start, end), stop, to_series in (
+        ("ser", (set_start, set_end), reset_start, True),
+        ("par", (reset_start, reset_end), waves.time[-1], False),
+    ):
+        report.figure(f"{name}_pulse_ns", (end - start) * 1e9)
+        flip = flip_time(waves, vdd, start, stop, to_series)
+        if flip is None:
+            report.note(f"the latch never crossed over after the {name} pulse at {start * 1e6:.4f} us")
+            margins.append(0.0)
+            continue
+        report.figure(f"{name}_flip_ns", flip * 1e9)
+        margins.append((end - start) / flip)
+    report.figure("set_margin", min(margins))
+    return report
+
+
 BENCHES = {
     "staircase": measure_staircase,
     "startup": measure_startup,
     "testmode": measure_testmode,
     "powerdown": measure_powerdown,
+    "latch": measure_latch,
 }
 
 

@@ -20,7 +20,7 @@ TERMINAL_NAMES = (
 # p-well and its deep n-well, per leaf cell. The kit's pw2dn diode is not
 # instanced on these (it stops ngspice), so their bias is checked from the waveforms.
 WELL_JUNCTIONS = {
-    "level_shifter": (("scas", "vp"), ("pcas", "vp")),
+    "level_shifter": (("scas", "vcas"), ("pcas", "vcas")),
     "switch_cell": (("con", "vp"), ("coff", "vp"), ("vnu", "vpu"), ("vn", "vp")),
     "discharge_switch": (("mid", "out"),),
 }

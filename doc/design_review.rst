@@ -7,6 +7,13 @@ reading. The table keeps each case that held for the plan, how the design answer
 it, and which run covers it. Where the first cut departs from the plan's fix, the
 reason is given.
 
+Closing the corners changed how the floating latch is set, how the shifter times its
+pulse, how the cascode sources ride on VCAS and how the gate driver builds its slow
+edges. That change was reviewed as the plan was: one reviewer, given only the
+specification and the changed leaf cells, worked failing cases through it by reading
+and hand calculation, with the kit's model cards, and ran no simulation. Its findings
+are V1 to V4 below, and C1 to C6 are the cases that started the work.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 34 22
@@ -38,12 +45,11 @@ reason is given.
      - Serious
      - MDU's deep n-well is on OUT rather than VP2, because MID charges to nearly VP2
        at L3 and is left there when VP2 steps down, while OUT never falls below MID. The
-       shifter cascodes sit in the stage's deep n-well on VP rather than on VCAS, because
-       VP never falls below VCAS and so also covers the VCAS step at L3 to L2. The
-       kit's ``diode_pw2dn`` stops ngspice and is left out, so the p-well bias is
-       checked from the waveforms instead, and ``diode_ps2dn`` is not back in yet, so
-       the deep n-well capacitance is an estimate in the wire loads (see the failures
-       note; listed as open).
+       shifter cascodes sit in a deep n-well island on VCAS, as the plan has it, and each
+       cascode source is coupled to VCAS by 50 fF, so the sources follow VCAS down as
+       well as up (C4). Every deep n-well carries the kit's ``diode_ps2dn``. The kit's
+       ``diode_pw2dn`` stops ngspice and is left out, so the p-well bias is checked from
+       the waveforms instead (listed as open).
      - ``pwell_forward_v`` on all three benches; ``top_level``; ``testmode_droop``
    * - R4
      - A reset or ``enable`` drop at L3 crowbars VDD into the discharge pair.
@@ -54,8 +60,11 @@ reason is given.
    * - R5
      - Charge left on a cascode source flips a lifted weak latch.
      - Serious
-     - Each latch node carries a 42 fF gate to its own VN, about four times the cascode
-       source. MP's cascode sources are driven both ways, so they keep no charge.
+     - The cascodes drain into the receiver nodes SETB and RSTB, never into the latch,
+       and their sources follow VCAS through 50 fF, so a VCAS step refills a source with
+       about 10 fC from its receiver node, a 0.15 V dip against a set PMOS threshold of
+       at least 0.79 V (V review). MP's cascode sources are driven both ways, so they
+       keep no charge.
      - ``levels`` at every corner; printed ``latch_margin_v``, the smallest Q-QB
        difference of the latches each step leaves alone
    * - R6
@@ -132,23 +141,110 @@ reason is given.
      - A step up pulls the parallel stages below VSS, which can flip stage 3's latch
        while its pulse is still on, and forward-biases junctions.
      - Serious
-     - The shifter latch flips only at the end of its pulse (40 to 80 ns over the
-       corners), and MS then waits a further 40 to 90 ns of dead time, so the pulse is
-       over before MS starts its slow turn-on (stage 3, run ``ci-final``). MOS junctions are in the
-       models; p-well junctions are checked by ``pwell_forward_v`` (our own rows
-       ``pwell_bias`` and ``testmode_pwell_bias``, still open at 0.56 V against 0.4 V).
-     - ``levels``; ``pwell_bias``
+     - A pulse now drives only the receiver node of its own direction, so a stage
+       pulled below VSS while its pulse is on pulls that node further the same way,
+       and the other receiver node is not pulsed. MS starts its slow turn-on after the
+       driver's dead time. MOS junctions are in the models, and p-well junctions are
+       checked by ``pwell_forward_v`` (our own rows ``pwell_bias`` and
+       ``testmode_pwell_bias``).
+     - ``levels``, ``levels_mismatch``; ``pwell_bias``
    * - S2
      - The device-voltage rows let a 1.8 V device see twice its rating.
      - Serious
      - The measurement also gives ``vdev_thin_ratio``, the worst thin-oxide terminal
-       pair over its 1.95 V rating, judged by our own row ``thin_device_voltage``, and the
-       MP latch moved to thick oxide. The locked ``vdev_ratio`` is unchanged. The row is
-       still open at 1.23 (ground-side delay nodes kicked past the rails).
-     - ``thin_device_voltage`` (open)
+       pair over its 1.95 V rating, judged by our own row ``thin_device_voltage``. The
+       locked ``vdev_ratio`` is unchanged. After three attempts the row is out of reach
+       (C5).
+     - ``thin_device_voltage`` (printed unmet)
    * - S3
      - A dwell clamp in microseconds has no clock rate to count from.
      - Serious
      - Sequencer rule, not built yet: a clock-frequency parameter sets the dwell clamp
        and the 10 us start-up minimum, and the sequencer bench runs at two clock rates.
      - sequencer bench (pending)
+   * - C1
+     - The floating latch is set with no margin. At sf_cold stages 2 and 3 never step,
+       and at ff_cold 7 of 16 mismatch samples never step at all. With 20 fF of wiring on
+       Q and QB, the landed latch takes longer to cross over than its pulse lasts
+       (margin 0.61 to 0.71, run ``latch-landed``).
+     - Serious
+     - Each cascode drains into a receiver node of its own with a weak pull-up, and a
+       2/0.5 PMOS on that node sets Q or QB with the full domain overdrive. The weak
+       latch only holds the state. The margin is 3.3 at worst (ss_hot) over the
+       thirteen corners of run ``sweep2``.
+     - ``set_margin`` at every corner; ``set_margin_mismatch`` (16 samples at ss_hot);
+       ``levels_mismatch`` (16 samples at ff_cold and sf_cold); planted fault
+       ``set_device_swapped``
+   * - C2
+     - Corners outside the locked five: sf_cold (sf, 1.7 V, -40 C) failed on the landed
+       design with 2 of 7 levels.
+     - Serious
+     - Every bench ran once at eight crossings (sf and fs at 1.7 V and -40 C and at
+       1.95 V and 85 C, ff at 1.7 V and 85 C, ss at 1.95 V and -40 C, ss at -40 C with
+       low passives, ff at 85 C with high passives) on the changed design, run
+       ``sweep2``, and every locked row held. sf_cold is kept as a corner of our own
+       configuration.
+     - every row at sf_cold
+   * - C3
+     - The leaf schematics were written by a script from SPICE and could not be read.
+     - Minor
+     - The five leaves are drawn in xschem, which netlists them into ``build/``. Their
+       netlists hold the same device statements as the generated ones in another order,
+       and the staircase at tt agrees within 0.3 % (runs ``sweep1`` and ``run1``).
+     - every bench
+   * - C4
+     - Our own ``pwell_bias`` row: stage 3's PCAS is stranded 0.52 V over VP3 after VCAS
+       steps down from L3 (ff_cold).
+     - Minor
+     - Third attempt, a change of circuit: each cascode source follows VCAS through a
+       50 fF MIM capacitor, and the cascode island's deep n-well is on VCAS. Met at
+       every corner (0.36 V at worst, ff_cold, run ``sweep2``).
+     - ``pwell_bias``, ``testmode_pwell_bias``
+   * - C5
+     - Our own ``thin_device_voltage`` row: 1.23 times the 1.95 V rating at ff_hot.
+     - Minor
+     - Third attempt, a change of circuit: current-starved edge detectors and driver
+       delays whose long devices never switch. At the fast corners VDD equals the
+       rating, so the row allows no excursion past a rail, and the floating domains
+       always have nodes that lag or kick 0.1 to 0.45 V. Out of reach at 1.20 (ff_cold,
+       run ``sweep2``), with its three attempts in the row.
+     - ``thin_device_voltage`` (printed unmet)
+   * - C6
+     - Deep n-well capacitance was an estimate in the wire loads.
+     - Minor
+     - Every deep n-well carries the kit's ``diode_ps2dn`` in its leaf, and the
+       estimates left the wire loads.
+     - every bench
+   * - V1
+     - A step within about 4 us of wake or power-up: VBN is still low, the sink weak
+       and the pulse cut short, so a link can miss its set.
+     - Minor
+     - The first step after PD falls, and after start-up, waits at least 10 us (R11).
+       This is a sequencer rule, and the start-up bench keeps it.
+     - ``startup``; sequencer bench (pending)
+   * - V2
+     - The always-on long devices of the gate driver kept their channels charged to
+       the rail and shared that charge into the delay node whenever the short switch
+       closed, so the dead time fell to 21 ns at ff_cold (run ``run1``).
+     - Minor
+     - The long devices sit on the output nodes and the short switches on the rail side.
+       The dead time is 36 to 84 ns over the corners, at a cost of about 0.08 uW of
+       gate charge at tt.
+     - ``levels``, ``settling``; printed ``charge_lost_c2_pc`` and ``charge_lost_c3_pc``
+   * - V3
+     - During the supply ramp the cascode sources follow VCAS while their drains (SETB,
+       RSTB) wait for the pull-ups to conduct, so each cascode's drain junction is
+       forward-biased, up to 0.57 V in stage 3 at ss_cold (run ``run1``).
+     - Minor
+     - None. It happens only while VDD ramps and passes a few tens of fC, and the
+       p-well stays below its deep n-well throughout. The coupling capacitor stays in
+       stages 1 and 2, because one drawn stage serves all three.
+     - ``startup`` (p-well to deep n-well printed)
+   * - V4
+     - The reviewed leaves gave no device its junction areas, and SCAS and PCAS have no
+       wiring estimate.
+     - Minor
+     - The leaves are simulated from their xschem netlists, in which the kit's symbols
+       give every transistor its junction areas. SCAS and PCAS are internal to the
+       shifter, so their wiring comes with the drawn stage's extraction.
+     - every bench; the drawn stage (pending)

@@ -1,17 +1,18 @@
 Design failures
 ===============
 
-Each entry is a failure met while bringing up the first transistor-level ladder, with
-its cause and the fix that went in. Figures are from ``signoff sim`` runs of the named
-bench on the schematic, at the corner given, or at tt where none is given.
+Each entry is a failure met while bringing up the transistor-level ladder, with its
+cause and the fix that went in. Figures are from ``signoff sim`` runs of the named
+bench on the schematic, at the corner given, or at tt where none is given. The
+entries from "Floating latches set with no margin" on come from closing the corners.
 
 Flying capacitor of 1.8 pF
 --------------------------
 
 The first staircase drooped far more than planned. The MIM instance carried ``MF=82``
 alone, and ngspice multiplies only by ``m``, so each flying capacitor was one 1.82 pF
-unit. The leaves now give ``MF`` and ``m`` together (82 units, 149 pF), and the schematic
-generator refuses a multiplier without a matching ``m``.
+unit. The MIM instance now carries ``MF`` and ``m`` together (82 units, 149 pF), as the
+kit's xschem symbol writes them from its one ``MF`` attribute.
 
 No operating point for the ladder
 ---------------------------------
@@ -42,8 +43,9 @@ plan.
 The ``diode_ps2dn`` diodes (deep n-well to substrate) converged at first. At the cold
 corners ngspice then stopped at the initial point and named a ``diode_ps2dn`` instance,
 so they were taken out and their capacitance went into the wire loads as estimates.
-That failure turned out to be a model bin (see below), and the ``diode_ps2dn`` diodes
-have not been tried again since. Putting them back is listed as open.
+That failure turned out to be a model bin (see below). The diodes are back in the
+leaves, one for each deep n-well with its estimated area and perimeter, and the
+staircase runs with them at every corner (ss_cold and ff_cold were the first runs).
 
 Cascode sources pumped above their deep n-well
 ----------------------------------------------
@@ -128,3 +130,66 @@ Supply voltage in the start-up bench
 
 ``vtop_ratio`` read 3.05 in the start-up bench, because the measurement took VDD as the
 mean over the run, ramp included. It now takes the median.
+
+Floating latches set with no margin
+-----------------------------------
+
+At sf_cold stages 2 and 3 never stepped, and under mismatch at ff_cold 7 of 16 samples
+never stepped at all. Each cascode drained straight into a latch node, so a pulse
+pulled QB down and Q then had to rise through the latch's own 0.42/8 PMOS before the
+pulse ended. That PMOS is weak by necessity, because its twin on the other side is
+what the pulse must overpower, and the latch's skew toward parallel made it weaker
+still. The new ``latch`` bench puts 20 fF of wiring on Q and QB and gives the pulse
+length over the time the latch takes to cross over: 0.71 at tt, 0.65 at ff_cold and
+0.61 at sf_cold on the landed shifter, so the latch only finished after its pulse.
+
+Each cascode now drains into a receiver node of its own (SETB, RSTB) with a weak
+always-on pull-up, and a 2/0.5 PMOS gated by that node pulls Q or QB up with the full
+domain overdrive. The sink no longer fights a latch device, and the margin went to
+4.8 at tt and 4.7 at sf_cold. The weak latch only holds the state.
+
+Edge-detector and driver delay nodes kicked past the rails (third attempt)
+--------------------------------------------------------------------------
+
+The third attempt at the thin-oxide row changed the circuits rather than the sizes.
+The edge detectors now time their pulse with a current-starved delay: a short switch
+discharges the delay node through a thick-oxide source on VBN, whose gate never
+moves, so no long channel dumps charge into the node, and the pulse now tracks the
+sink current. In the gate driver each long device whose gate swung became an
+always-on long device away from the output, behind a short switch. The delay nodes
+no longer set the figure, but the row is still missed: 1.21 at ff_cold, set by the
+series node of the POFF NOR (2.41 V across ``xmpo_p2``), with the receiver nodes, the
+latch nodes and the NAND stack nodes 0.1 to 0.45 V past their rails behind it. At the
+fast corners VDD is 1.95 V, the rating itself, so the row allows no excursion past a
+rail at all, and a floating domain that moves by VDD in a hundred nanoseconds always
+has nodes that lag or kick. The row is marked out of reach with its three attempts.
+
+Cascode sources stranded above their deep n-well
+------------------------------------------------
+
+With the receiver nodes idle at VP, nothing drained stage 3's cascode sources after
+VCAS (VP2) stepped down from L3, and at L2 to L1 PCAS sat up to 0.52 V over VP3
+(``pwell_bias``, sf_cold), held only by the cascode's drain junction. A 50 fF MIM
+capacitor from each cascode source to VCAS now makes the source follow VCAS down and
+up. With the cascode deep n-well still on VP, the start-up bench then showed 0.61 V
+(tt) and 0.77 V (ss_cold) during the supply ramp, because VP2 leads VP3 by a diode
+drop while the sources followed VP2. The cascode island's deep n-well is now on VCAS,
+as the plan first had it: the sources follow VCAS and stay below it in every
+transition, the ramp included, and the row reads 0.37 V at worst (ff_cold).
+
+Junction areas in a scratch netlist
+-----------------------------------
+
+While the driver change was tried from its SPICE source directly, the start-up bench
+read 2.4 x VDD on the new middle node between a short switch and its long device.
+That netlist had no junction areas, which only the kit's xschem symbols add, so the
+node floated with no junction at all. Netlisted through xschem it reads 1.84 x VDD.
+
+Faster MN turn-on in the test-mode walk-down
+--------------------------------------------
+
+With the new driver the test-mode p-well row read 0.416 V at ff_cold: OUT over VP3
+during the walk-down after a reset at L3, when the 5 pF load and the 10 pF probe
+return through MS3. The always-on long PMOS no longer loses charge to a swinging
+gate, so MN and MP turned on a little faster. The long PMOS went to 0.42 um wide and
+the GN load from 2/2 to 4/2, and the figure is 0.38 V.

@@ -318,10 +318,53 @@ def powerdown(pd_fall=None, seed=3):
     return time, vectors, expected
 
 
+def ramps(time, initial, points):
+    """A waveform that starts at a level and ramps to each (time, value) in turn."""
+    t, v = [0.0], [initial]
+    for edge_time, value in sorted(points):
+        t += [edge_time - RAMP / 2, edge_time + RAMP / 2]
+        v += [v[-1], value]
+    return np.interp(time, t, v)
+
+
+def latch(set_pulse=50e-9, set_flip=(10e-9, 12e-9), reset_pulse=40e-9, reset_flip=(20e-9, 8e-9), seed=4):
+    """A latch set by a SER pulse and reset by the PAR pulse after it, with a refresh first.
+
+    Each flip gives the times from its pulse's start at which Q and QB cross
+    mid-supply, or None for a latch that never crosses over.
+    """
+    stop = 3e-6
+    refresh, set_start, reset_start = 0.2e-6, 1.0e-6, 2.0e-6
+    q_points, qb_points = [], []
+    if set_flip is not None:
+        q_points.append((set_start + set_flip[0], VDD))
+        qb_points.append((set_start + set_flip[1], 0.0))
+        if reset_flip is not None:
+            q_points.append((reset_start + reset_flip[0], 0.0))
+            qb_points.append((reset_start + reset_flip[1], VDD))
+    set_points = [(set_start, VDD), (set_start + set_pulse, 0.0)]
+    reset_points = [(refresh, VDD), (refresh + 30e-9, 0.0), (reset_start, VDD), (reset_start + reset_pulse, 0.0)]
+
+    rng = np.random.default_rng(seed)
+    base = np.cumsum(rng.uniform(0.1e-9, 1.5e-9, size=int(stop / 0.8e-9 * 1.3)))
+    marks = [m for m, _ in q_points + qb_points + set_points + reset_points]
+    edges = np.concatenate([[m - RAMP / 2, m + RAMP / 2] for m in marks])
+    time = np.unique(np.concatenate(([0.0, stop], base[base < stop], edges)))
+
+    vectors = {
+        "v(vdd)": np.full_like(time, VDD),
+        "v(q)": ramps(time, 0.0, q_points),
+        "v(qb)": ramps(time, VDD, qb_points),
+        "v(xshift.spulse)": ramps(time, 0.0, set_points),
+        "v(xshift.ppulse)": ramps(time, 0.0, reset_points),
+    }
+    return time, vectors
+
+
 @pytest.fixture
 def synth():
     return types.SimpleNamespace(
-        staircase=staircase, testmode=testmode, powerdown=powerdown, write_run=write_run,
+        staircase=staircase, testmode=testmode, powerdown=powerdown, latch=latch, write_run=write_run,
         expected_device_ratio=expected_device_ratio, VDD=VDD, CELLS=CELLS, RUN_DECK=RUN_DECK,
         DEFAULT_LEVELS=DEFAULT_LEVELS, DEVICE_PAIRS=DEVICE_PAIRS, THIN_PAIRS=THIN_PAIRS, JUNCTIONS=JUNCTIONS,
     )

@@ -442,3 +442,50 @@ def test_latch_margin_counts_held_latches_only(tmp_path, synth, dip_step, expect
     values = figures_of(measure("staircase", str(folder)))
     assert values["latch_margin_v"] == pytest.approx(expected, abs=1e-9)
     assert values[f"latch_margin_{dip_step}_v"] == pytest.approx(expected, abs=1e-9)
+
+
+# latch set margin
+
+@pytest.mark.parametrize("set_pulse, reset_pulse, expected", [(50e-9, 40e-9, 40 / 20), (30e-9, 80e-9, 30 / 12)])
+def test_set_margin_worst_either_pulse(tmp_path, synth, set_pulse, reset_pulse, expected):
+    # The set flips once QB has crossed too (12 ns), the reset once Q has (20 ns).
+    time, vectors = synth.latch(set_pulse=set_pulse, reset_pulse=reset_pulse)
+    folder = synth.write_run(tmp_path / "run", "latch", time, vectors)
+    values = figures_of(measure("latch", str(folder)))
+    assert values["set_margin"] == pytest.approx(expected, rel=1e-3)
+    assert values["ser_pulse_ns"] == pytest.approx(set_pulse * 1e9, rel=1e-3)
+    assert values["par_pulse_ns"] == pytest.approx(reset_pulse * 1e9, rel=1e-3)
+    assert values["ser_flip_ns"] == pytest.approx(12, rel=1e-3)
+    assert values["par_flip_ns"] == pytest.approx(20, rel=1e-3)
+
+
+def test_set_margin_skips_the_refresh_pulse(tmp_path, synth):
+    # The 30 ns refresh before the set is not the reset: taking it would give 30/20.
+    time, vectors = synth.latch(set_pulse=100e-9, reset_pulse=60e-9)
+    folder = synth.write_run(tmp_path / "run", "latch", time, vectors)
+    assert figures_of(measure("latch", str(folder)))["set_margin"] == pytest.approx(3.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("set_flip, reset_flip", [(None, None), ((10e-9, 12e-9), None)])
+def test_latch_that_never_flips_scores_zero(tmp_path, synth, set_flip, reset_flip):
+    time, vectors = synth.latch(set_flip=set_flip, reset_flip=reset_flip)
+    folder = synth.write_run(tmp_path / "run", "latch", time, vectors)
+    values = figures_of(measure("latch", str(folder)))
+    assert values["set_margin"] == 0
+
+
+def test_latch_pulse_that_never_ends_fails(tmp_path, synth):
+    time, vectors = synth.latch()
+    vectors["v(xshift.spulse)"] = np.where(time > 1.0e-6, synth.VDD, 0.0)
+    folder = synth.write_run(tmp_path / "run", "latch", time, vectors)
+    with pytest.raises(MeasureError, match="never ends"):
+        measure("latch", str(folder))
+
+
+def test_latch_missing_pulse_vector_fails(tmp_path, synth):
+    time, vectors = synth.latch()
+    del vectors["v(xshift.ppulse)"]
+    folder = synth.write_run(tmp_path / "run", "latch", time, vectors)
+    with pytest.raises(MeasureError, match="xshift.ppulse"):
+        measure("latch", str(folder))
+
