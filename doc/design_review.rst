@@ -126,10 +126,10 @@ are V1 to V4 below, and C1 to C6 are the cases that started the work.
    * - R16
      - CI time.
      - Minor
-     - One staircase takes 61 s of analysis on one core (run ``sim-tt``), and the whole
-       sign-off 365 to 410 s of simulation on 8 cores (run ``ci-final``, the CI run of the
-       commit carrying this table). The fault aims at
-       the power-down bench, which runs at one corner.
+     - One staircase takes 95 s of analysis on one core with the other cores busy (run
+       ``sim-tt``), and the whole of ``.ci/run`` 8 minutes on 8 cores, with six corners
+       and 48 mismatch runs (run ``ci-closing``). The planted faults aim at short
+       benches: the power-down bench, which runs at one corner, and the 3 us latch bench.
      - ``.ci/run`` time
    * - R17
      - The sequencer's dead and hold times were never simulated against the shifter.
@@ -170,7 +170,7 @@ are V1 to V4 below, and C1 to C6 are the cases that started the work.
      - Serious
      - Each cascode drains into a receiver node of its own with a weak pull-up, and a
        2/0.5 PMOS on that node sets Q or QB with the full domain overdrive. The weak
-       latch only holds the state. The margin is 3.3 at worst (ss_hot) over the
+       latch only holds the state. The margin is 3.25 at worst (ss_hot) over the
        thirteen corners of run ``sweep2``.
      - ``set_margin`` at every corner; ``set_margin_mismatch`` (16 samples at ss_hot);
        ``levels_mismatch`` (16 samples at ff_cold and sf_cold); planted fault

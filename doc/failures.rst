@@ -145,8 +145,8 @@ length over the time the latch takes to cross over: 0.71 at tt, 0.65 at ff_cold 
 
 Each cascode now drains into a receiver node of its own (SETB, RSTB) with a weak
 always-on pull-up, and a 2/0.5 PMOS gated by that node pulls Q or QB up with the full
-domain overdrive. The sink no longer fights a latch device, and the margin went to
-4.8 at tt and 4.7 at sf_cold. The weak latch only holds the state.
+domain overdrive. The sink no longer fights a latch device, and the margin is 4.8 at
+tt and 3.25 at worst (ss_hot, run ``ci-closing``). The weak latch only holds the state.
 
 Edge-detector and driver delay nodes kicked past the rails (third attempt)
 --------------------------------------------------------------------------
@@ -157,8 +157,8 @@ discharges the delay node through a thick-oxide source on VBN, whose gate never
 moves, so no long channel dumps charge into the node, and the pulse now tracks the
 sink current. In the gate driver each long device whose gate swung became an
 always-on long device away from the output, behind a short switch. The delay nodes
-no longer set the figure, but the row is still missed: 1.21 at ff_cold, set by the
-series node of the POFF NOR (2.41 V across ``xmpo_p2``), with the receiver nodes, the
+no longer set the figure, but the row is still missed: 1.20 at ff_cold, set by the
+series node of the POFF NOR (2.35 V across ``xmpo_p2``), with the receiver nodes, the
 latch nodes and the NAND stack nodes 0.1 to 0.45 V past their rails behind it. At the
 fast corners VDD is 1.95 V, the rating itself, so the row allows no excursion past a
 rail at all, and a floating domain that moves by VDD in a hundred nanoseconds always
@@ -175,7 +175,8 @@ up. With the cascode deep n-well still on VP, the start-up bench then showed 0.6
 (tt) and 0.77 V (ss_cold) during the supply ramp, because VP2 leads VP3 by a diode
 drop while the sources followed VP2. The cascode island's deep n-well is now on VCAS,
 as the plan first had it: the sources follow VCAS and stay below it in every
-transition, the ramp included, and the row reads 0.37 V at worst (ff_cold).
+transition, the ramp included, and the row reads 0.36 V at worst (ff_cold, run
+``ci-closing``).
 
 Junction areas in a scratch netlist
 -----------------------------------

@@ -26,44 +26,123 @@ Sections III and IV) from 16 stages at 100 V down to 3 stages at 5.4 V.
 
 Each stage is one `stage` subcircuit: a `switch_cell` (flying capacitor, MS, MN, MP and MP's
 gate latch in the domain above), a pulsed cascode `level_shifter` and a break-before-make
-`gate_driver`. The sequencer, the real-number model and the layout of the stage are not
-built yet; `signoff/pending` lists them.
+`gate_driver`. The five leaf cells are drawn in xschem, which netlists them into `build/`,
+and `stage` and the top level `crest_ladder` are SPICE above them. The sequencer, the
+real-number model and the layout of the stage are not built yet; `signoff/pending` lists
+them.
+
+## The level shifter
+
+![Level shifter schematic](doc/level_shifter.png)
+
+The level shifter carries one link's state from the ground domain into its stage's
+floating domain. A rising edge on SER or PAR makes a short pulse in an edge detector on
+the left. The pulse closes the switch of a 10 uA sink (100 times the bias reference), and
+the sink pulls through a thick-oxide cascode on VCAS into the floating domain.
+
+Each cascode drains into a receiver node of its own, SETB or RSTB, which a weak
+always-on PMOS holds at VP. A pulse pulls its receiver node low, and a 2/0.5 PMOS on
+that node pulls Q (or QB) up with the whole domain supply as overdrive, so the latch
+crosses over 7 to 28 ns after the pulse starts. The weak latch behind it only holds
+the state, and powers up parallel (Q low). Because the sink never fights a latch
+device, the pulse can be short and the latch weak at the same time. An earlier cut
+drained the cascodes straight into Q and QB and could not do both, which is why it
+stopped stepping at sf_cold (see `doc/failures.rst`).
+
+Each edge detector times its pulse with a current-starved delay: a short switch
+discharges a small capacitor through a thick-oxide source on VBN, so the pulse length
+tracks the sink current and no long channel dumps charge into a delay node. Each
+cascode source is coupled to VCAS by 50 fF and sits in a deep n-well island on VCAS,
+so when stage 3's VCAS (VP2) steps by VDD the sources follow it and never end up above
+their well.
 
 ## Results
 
-First-cut transistors, schematic with estimated wire loads, simulated by
-`signoff run signoff/crest_ladder.toml` at the five corners of the specification. The
-stage is not drawn yet, so rows that the specification states on the extracted stage are
-judged here on the schematic, and stay open until the layout exists.
+Transistors on the schematic, with estimated wire loads, simulated by
+`signoff run signoff/crest_ladder.toml` at the five corners of the specification and at
+sf_cold (process sf, 1.7 V, -40 C, high passives), a crossing that our own
+configuration adds because the first cut failed there. The stage is not drawn yet, so
+rows that the specification states on the extracted stage are judged here on the
+schematic, and stay open until the layout exists.
 
-| Row (specification unless marked own) | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| Settled levels on their intended step | at least 7 | levels | 7 | 7 | 7 | 7 | 7 |
-| Top level over VDD | at least 2.65 | x VDD | 2.876 | 2.889 | 2.888 | 2.861 | 2.861 |
-| Worst step against the mean step | at most 8 | % | 4.53 | 4.06 | 4.04 | 5.10 | 5.10 |
-| PRF, 5 pF, 50 kHz | at least 1.3 |  | 1.58 | 1.63 | 1.58 | 1.56 | 1.53 |
-| Supply power, full amplitude | at most 8 at tt | uW | 4.24 | 3.70 | 3.80 | 5.00 | 5.10 |
-| Settling to 1% of the step | at most 1 | us | 0.40 | 0.46 | 0.49 | 0.28 | 0.37 |
-| Device voltage, staircase | at most 2 | x VDD | 1.85 | 1.69 | 1.90 | 1.78 | 1.92 |
-| Top level after start-up from empty capacitors | at least 2.65 | x VDD | 2.876 | 2.889 | 2.888 | 2.861 | 2.861 |
-| Device voltage, start-up | at most 2 | x VDD | 1.85 | 1.69 | 1.90 | 1.78 | 1.92 |
-| Test-mode droop over 10 us, probe attached | at most 3 | % | 1.09 | 0.99 | 0.99 | 0.67 | 1.21 |
-| Device voltage, test mode and reset walk-down | at most 2 | x VDD | 1.80 | 1.65 | 1.86 | 1.29 | 1.86 |
-| Power-down current | at most 100 at ff_hot | nA |  |  |  |  | 2.6 |
-| P-well forward bias, staircase (own) | at most 0.4 | V | 0.36 | 0.25 | 0.32 | 0.52 | 0.27 |
-| P-well forward bias, test mode (own) | at most 0.4 | V | 0.39 | 0.38 | 0.35 | 0.38 | 0.38 |
-| Thin-oxide voltage over its 1.95 V rating (own) | at most 1 |  | 1.12 | 1.07 | 1.06 | 1.22 | 1.23 |
+| Row (specification unless marked own) | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|---|---|
+| Settled levels on their intended step | at least 7 | levels | 7 | 7 | 7 | 7 | 7 | 7 |
+| Top level over VDD | at least 2.65 | x VDD | 2.880 | 2.892 | 2.891 | 2.867 | 2.867 | 2.894 |
+| Worst step against the mean step | at most 8 | % | 4.35 | 3.92 | 3.91 | 4.85 | 4.85 | 3.85 |
+| PRF, 5 pF, 50 kHz | at least 1.3 |  | 1.67 | 1.70 | 1.67 | 1.62 | 1.60 | 1.66 |
+| Supply power, full amplitude | at most 8 at tt | uW | 4.03 |  |  |  |  |  |
+| Settling to 1% of the step | at most 1 | us | 0.41 | 0.49 | 0.52 | 0.29 | 0.37 | 0.51 |
+| Device voltage, staircase | at most 2 | x VDD | 1.84 | 1.69 | 1.89 | 1.77 | 1.93 | 1.78 |
+| Top level after start-up from empty capacitors | at least 2.65 | x VDD | 2.880 | 2.892 | 2.891 | 2.867 | 2.867 | 2.894 |
+| Device voltage, start-up | at most 2 | x VDD | 1.84 | 1.69 | 1.89 | 1.77 | 1.93 | 1.78 |
+| Test-mode droop over 10 us, probe attached | at most 3 | % | 1.09 | 1.00 | 1.00 | 1.21 | 1.21 | 1.00 |
+| Device voltage, test mode and reset walk-down | at most 2 | x VDD | 1.80 | 1.65 | 1.86 | 1.72 | 1.86 | 1.75 |
+| Power-down current | at most 100 at ff_hot | nA |  |  |  |  | 4.0 |  |
+| Latch set margin, 20 fF on Q and QB (own) | at least 2 | x | 4.81 | 5.24 | 3.25 | 7.48 | 4.90 | 5.24 |
+| P-well forward bias, staircase (own) | at most 0.4 | V | 0.33 | 0.24 | 0.29 | 0.36 | 0.26 | 0.30 |
+| P-well forward bias, test mode (own) | at most 0.4 | V | 0.35 | 0.34 | 0.33 | 0.38 | 0.37 | 0.34 |
+| Thin-oxide voltage over its 1.95 V rating (own, out of reach) | at most 1 |  | 1.09 | 1.01 | 1.02 | 1.20 | 1.17 | 1.13 |
 
-The power-down figure includes about 1.3 nA drawn by the simulator's 1 TOhm shunt on
-every node: the same bench without it gives 1.3 nA (run `sim-noshunt`, `signoff sim` of
-the powerdown bench at ff_hot with `rshunt` removed from a copy of the configuration).
-The mismatch run (16 fixed seeds at tt) gives a worst step deviation of 4.54%, against 8%.
-The stretch PRF of 1.8 is missed at 1.58. The model, sequencer and flow rows have no bench
-yet. All figures come from the schematic, from run `ci-final`: `.ci/run` on a clean clone
-of the commit that carries this README, which ends `SIGNOFF OPEN` after 365 to 410 s of
-simulation on 8 cores. One staircase run at tt takes 61 s of ngspice analysis on one core (the `Total analysis time`
-line of its `run.log`, run `sim-tt` of `signoff sim signoff/crest_ladder.toml staircase
---corner tt`), within the 3 minutes budgeted.
+With 16 fixed mismatch seeds, the worst step deviation at tt is 4.35% against 8%, every
+sample at ff_cold and at sf_cold settles all 7 levels, and the set margin at ss_hot,
+where it is smallest, lies between 2.56 and 3.90 against 2. The stretch PRF of 1.8 is
+missed at 1.67. The thin-oxide row is our own: at the fast corners VDD equals the
+device's 1.95 V rating, so it allows no node past a rail at all, and after three
+recorded attempts (`doc/attempts/`) it stays printed as unmet with its best figure.
+The model, sequencer and flow rows have no bench yet. The power-down figure includes
+about 1.3 nA drawn by the simulator's 1 TOhm shunt on every node (run `sim-noshunt` of
+the first cut, `signoff sim` of the powerdown bench at ff_hot with `rshunt` removed
+from a copy of the configuration).
+
+All figures above come from run `ci-closing`: `.ci/run` on a clean clone of the commit
+that carries this README, which ends `SIGNOFF OPEN` and takes 8 minutes on 8 cores,
+with both planted faults caught. One staircase run at tt takes 95 s of ngspice
+analysis on one core (the `Total analysis time` line of its `run.log`, run `sim-tt`
+of `make staircase`, with the other cores busy), within the 3 minutes budgeted.
+
+### Crossings
+
+Every bench also ran once at eight crossings of the specification's ranges that the
+locked corners leave out, outside CI (run `sweep2`: `signoff sim` of each bench with a
+scratch configuration that adds these corners). Every locked row held at each of them,
+so none joined sf_cold in our own configuration.
+
+| Figure | sf_cold | fs_cold | sf_hot | fs_hot | ff 1.7 V 85 C | ss 1.95 V -40 C | ss_cold, low RC | ff_hot, high RC |
+|---|---|---|---|---|---|---|---|---|
+| Levels | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| Top level (x VDD) | 2.894 | 2.892 | 2.867 | 2.865 | 2.867 | 2.892 | 2.865 | 2.893 |
+| Worst step (%) | 3.85 | 3.94 | 4.84 | 4.94 | 4.85 | 3.93 | 4.93 | 3.87 |
+| PRF | 1.66 | 1.72 | 1.61 | 1.63 | 1.63 | 1.69 | 1.69 | 1.62 |
+| Settling (us) | 0.51 | 0.38 | 0.42 | 0.49 | 0.45 | 0.33 | 0.50 | 0.32 |
+| Device voltage, worst bench (x VDD) | 1.78 | 1.65 | 1.93 | 1.87 | 1.92 | 1.72 | 1.67 | 1.94 |
+| Start-up top level (x VDD) | 2.894 | 2.892 | 2.867 | 2.865 | 2.867 | 2.892 | 2.865 | 2.893 |
+| Test-mode droop (%) | 1.00 | 0.99 | 1.22 | 1.21 | 1.21 | 0.99 | 1.21 | 1.00 |
+| Power-down current (nA) | 1.6 | 1.5 | 5.5 | 2.9 | 3.7 | 1.8 | 1.6 | 4.0 |
+| Set margin (own) | 5.24 | 5.56 | 5.26 | 3.47 | 4.31 | 5.61 | 6.12 | 4.41 |
+| P-well forward bias, worst bench (own, V) | 0.34 | 0.35 | 0.37 | 0.37 | 0.33 | 0.38 | 0.37 | 0.37 |
+
+Two mismatch runs outside CI went to the corners where the latch races most. At
+fs_hot, where the pulse is shortest (29 ns), the set margin of 16 samples lies between
+2.69 and 4.20 (run `mm-fs-hot`). At ff_cold, 16 samples of the start-up bench from
+empty capacitors all settle 7 levels with a top level of 2.867 x VDD, and the p-well
+bias peaks at 0.39 V during the supply ramp (run `mm-startup`).
+
+### Runs
+
+The documents name the runs that made their figures. The scratch configurations of
+the runs outside CI live in `build/` and are not kept.
+
+| Run | What was run |
+|---|---|
+| `ci-closing` | `.ci/run` on a clean clone, empty HOME, of the commit that carries this README |
+| `sweep2` | `signoff sim` of every bench once at the five locked corners and the eight crossings, on this design |
+| `mm-fs-hot`, `mm-startup` | `signoff sim` of the latch bench at fs_hot and of the start-up bench at ff_cold, 16 mismatch samples each, on this design |
+| `sim-tt` | `make staircase` on this design |
+| `sweep1` | as `sweep2`, with the gate driver's long devices still behind their short switches |
+| `run1` | `signoff run` of the same design as `sweep1` from the drawn leaves, stopped once its staircase runs were in |
+| `latch-landed` | `signoff sim` of the latch bench at tt, ff_cold and sf_cold on the previous shifter, whose cascodes drained into Q and QB |
+| `ci-final`, `sim-noshunt` | the previous design's CI run, and its power-down bench without the node shunt |
 
 ![Staircase at tt](doc/staircase_tt.png)
 
@@ -74,13 +153,14 @@ Every row not met, and every part not built, stands in `signoff/pending` with it
 
 ## Using it
 
-Both commands do their own set-up (Python packages, xschem's folder) on a fresh machine
-of this kind, which already carries ngspice, xschem, the SKY130 kit and `signoff`.
+The first two commands do their own set-up (Python packages, xschem's folder) on a fresh
+machine of this kind, which already carries ngspice, xschem, the SKY130 kit and `signoff`.
 
 | Command | What it does |
 |---|---|
-| `make staircase` | Builds the leaf netlists from their schematics, runs the staircase at the typical corner, prints its figures and writes `doc/staircase_tt.png` (set `CORNER=ss_cold` for another corner) |
-| `make test` | The project's test command: the measurement and generator tests (pytest), then `signoff run signoff/crest_ladder.toml` whole |
+| `make staircase` | Netlists the leaves from their schematics, runs the staircase at the typical corner, prints its figures and writes `doc/staircase_tt.png` (set `CORNER=ss_cold` for another corner) |
+| `make test` | The project's test command: the measurement tests (pytest), then `signoff run signoff/crest_ladder.toml` whole |
+| `make figures` | Exports the level shifter's schematic to `doc/level_shifter.png` (needs Debian's `librsvg2-bin` and `pngquant`) |
 
 The project needs the sign-off tool `signoff`, installed on this machine. Only a run whose
 last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing is
@@ -90,16 +170,16 @@ on the pending list.
 
 | Path | Contents |
 |---|---|
-| `circuit/leaves/` | The five leaf cells as annotated SPICE, the source of their schematics |
-| `xschem/` | The leaf schematics, generated by `scripts/spice2sch.py` from the leaves |
+| `xschem/` | The five leaf schematics, drawn in xschem, with the reason for each size beside the device |
 | `circuit/` | `stage`, the top level `crest_ladder` and the estimated wire loads |
-| `benches/` | The ngspice testbenches: staircase, startup, testmode, powerdown |
+| `benches/` | The ngspice testbenches: staircase, startup, testmode, powerdown, latch |
 | `crestmeas/` | The measurement that turns a run's waveforms into figures |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, their inputs (`tests/cases/`) and planted faults |
+| `tests/` | pytest tests of the measurement, their inputs (`tests/cases/`) and planted faults |
+| `scripts/` | The staircase plot |
 | `doc/` | Design review, design failures, plots |
 
 ## Documents
 
-- `doc/design_review.rst`: the failing cases found in the plan and how the design answers them.
+- `doc/design_review.rst`: the failing cases found in the plan and in later changes, and how the design answers them.
 - `doc/failures.rst`: the design failures met so far, with cause and fix.
