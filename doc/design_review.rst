@@ -126,9 +126,9 @@ are V1 to V4 below, and C1 to C6 are the cases that started the work.
    * - R16
      - CI time.
      - Minor
-     - One staircase takes 95 s of analysis on one core with the other cores busy (run
-       ``sim-tt``), and the whole of ``.ci/run`` 8 minutes on 8 cores, with six corners
-       and 48 mismatch runs (run ``ci-closing``). The planted faults aim at short
+     - One staircase at tt takes 32 s of analysis on one core, and the whole of
+       ``.ci/run`` 5.5 to 8 minutes on 8 cores, with six corners and 48 mismatch runs
+       (run ``ci-closing``). The planted faults aim at short
        benches: the power-down bench, which runs at one corner, and the 3 us latch bench.
      - ``.ci/run`` time
    * - R17

@@ -96,10 +96,12 @@ the first cut, `signoff sim` of the powerdown bench at ff_hot with `rshunt` remo
 from a copy of the configuration).
 
 All figures above come from run `ci-closing`: `.ci/run` on a clean clone of the commit
-that carries this README, which ends `SIGNOFF OPEN` and takes 8 minutes on 8 cores,
-with both planted faults caught. One staircase run at tt takes 95 s of ngspice
-analysis on one core (the `Total analysis time` line of its `run.log`, run `sim-tt`
-of `make staircase`, with the other cores busy), within the 3 minutes budgeted.
+that carries this README, which ends `SIGNOFF OPEN` with both planted faults caught and
+takes 5.5 to 8 minutes on 8 cores (two runs gave the same figures, the slower one with
+other simulations on the machine). One staircase run at tt takes 32 s of ngspice
+analysis on one core there (the `Total analysis time` line of its `run.log`), and 95 s
+in run `sim-tt` (`make staircase` with the other cores busy), within the 3 minutes
+budgeted.
 
 ### Crossings
 
