@@ -83,6 +83,15 @@ THIN_PAIRS = DEVICE_PAIRS[:3] + DEVICE_PAIRS[6:9]
 JUNCTIONS = 4
 
 
+def ramps(time, initial, points):
+    """A waveform that starts at a level and ramps to each (time, value) in turn."""
+    t, v = [0.0], [initial]
+    for edge_time, value in sorted(points):
+        t += [edge_time - RAMP / 2, edge_time + RAMP / 2]
+        v += [v[-1], value]
+    return np.interp(time, t, v)
+
+
 class Plan:
     """Phase pin edges of a synthetic run and the out waveform they cause."""
 
@@ -118,14 +127,7 @@ class Plan:
         return axis[(axis >= 0) & (axis <= stop)]
 
     def pin(self, name, time):
-        points_t, points_v = [0.0], [0.0]
-        value = 0.0
-        for edge_time, rising in sorted(self.pin_edges[name]):
-            new = VDD if rising else 0.0
-            points_t += [edge_time - RAMP / 2, edge_time + RAMP / 2]
-            points_v += [value, new]
-            value = new
-        return np.interp(time, points_t, points_v)
+        return ramps(time, 0.0, [(t, VDD if rising else 0.0) for t, rising in self.pin_edges[name]])
 
     def out(self, time):
         time = np.asarray(time, dtype=float)
@@ -316,15 +318,6 @@ def powerdown(pd_fall=None, seed=3):
     spike = 0.5 * 400e-9 * 0.1e-6
     expected = (50e-9 * 20e-6 + spike) / 20e-6 * 1e9
     return time, vectors, expected
-
-
-def ramps(time, initial, points):
-    """A waveform that starts at a level and ramps to each (time, value) in turn."""
-    t, v = [0.0], [initial]
-    for edge_time, value in sorted(points):
-        t += [edge_time - RAMP / 2, edge_time + RAMP / 2]
-        v += [v[-1], value]
-    return np.interp(time, t, v)
 
 
 def latch(set_pulse=50e-9, set_flip=(10e-9, 12e-9), reset_pulse=40e-9, reset_flip=(20e-9, 8e-9), seed=4):
