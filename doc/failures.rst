@@ -4,7 +4,9 @@ Design failures
 Each entry is a failure met while bringing up the transistor-level ladder, with its
 cause and the fix that went in. Figures are from ``signoff sim`` runs of the named
 bench on the schematic, at the corner given, or at tt where none is given. The
-entries from "Floating latches set with no margin" on come from closing the corners.
+entries from "Floating latches set with no margin" on come from closing the corners:
+their figures along the way are from run ``explore`` (``signoff sim`` on scratch
+configurations while the change was made), and their final figures name their run.
 
 Flying capacitor of 1.8 pF
 --------------------------
@@ -141,7 +143,8 @@ pulse ended. That PMOS is weak by necessity, because its twin on the other side 
 what the pulse must overpower, and the latch's skew toward parallel made it weaker
 still. The new ``latch`` bench puts 20 fF of wiring on Q and QB and gives the pulse
 length over the time the latch takes to cross over: 0.71 at tt, 0.65 at ff_cold and
-0.61 at sf_cold on the landed shifter, so the latch only finished after its pulse.
+0.61 at sf_cold on the landed shifter (run ``latch-landed``), so the latch only
+finished after its pulse.
 
 Each cascode now drains into a receiver node of its own (SETB, RSTB) with a weak
 always-on pull-up, and a 2/0.5 PMOS gated by that node pulls Q or QB up with the full
@@ -157,8 +160,9 @@ discharges the delay node through a thick-oxide source on VBN, whose gate never
 moves, so no long channel dumps charge into the node, and the pulse now tracks the
 sink current. In the gate driver each long device whose gate swung became an
 always-on long device away from the output, behind a short switch. The delay nodes
-no longer set the figure, but the row is still missed: 1.20 at ff_cold, set by the
-series node of the POFF NOR (2.35 V across ``xmpo_p2``), with the receiver nodes, the
+no longer set the figure, but the row is still missed: 1.20 at ff_cold (run
+``ci-closing``), set by the series node of the POFF NOR (2.35 V across ``xmpo_p2``),
+with the receiver nodes, the
 latch nodes and the NAND stack nodes 0.1 to 0.45 V past their rails behind it. At the
 fast corners VDD is 1.95 V, the rating itself, so the row allows no excursion past a
 rail at all, and a floating domain that moves by VDD in a hundred nanoseconds always
@@ -184,7 +188,8 @@ Junction areas in a scratch netlist
 While the driver change was tried from its SPICE source directly, the start-up bench
 read 2.4 x VDD on the new middle node between a short switch and its long device.
 That netlist had no junction areas, which only the kit's xschem symbols add, so the
-node floated with no junction at all. Netlisted through xschem it reads 1.84 x VDD.
+node floated with no junction at all. Netlisted through xschem it reads 1.84 x VDD
+(run ``ci-closing``).
 
 Faster MN turn-on in the test-mode walk-down
 --------------------------------------------
@@ -193,4 +198,4 @@ With the new driver the test-mode p-well row read 0.416 V at ff_cold: OUT over V
 during the walk-down after a reset at L3, when the 5 pF load and the 10 pF probe
 return through MS3. The always-on long PMOS no longer loses charge to a swinging
 gate, so MN and MP turned on a little faster. The long PMOS went to 0.42 um wide and
-the GN load from 2/2 to 4/2, and the figure is 0.38 V.
+the GN load from 2/2 to 4/2, and the figure is 0.38 V (run ``ci-closing``).

@@ -144,6 +144,7 @@ the runs outside CI live in `build/` and are not kept.
 | `sweep1` | as `sweep2`, with the gate driver's long devices still behind their short switches |
 | `run1` | `signoff run` of the same design as `sweep1` from the drawn leaves, stopped once its staircase runs were in |
 | `latch-landed` | `signoff sim` of the latch bench at tt, ff_cold and sf_cold on the previous shifter, whose cascodes drained into Q and QB |
+| `explore` | `signoff sim` of single benches on scratch configurations while the change was made, figures along the way in `doc/failures.rst` |
 | `ci-final`, `sim-noshunt` | the previous design's CI run, and its power-down bench without the node shunt |
 
 ![Staircase at tt](doc/staircase_tt.png)
