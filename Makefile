@@ -1,18 +1,23 @@
 # crest-ladder build: leaf netlists from their schematics, and the runs around them
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 LEAVES := switch_cell level_shifter gate_driver discharge_switch bias_mirror
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/crest_ladder.toml
+STAGE_CONFIG := signoff/crest_ladder_stage.toml
 CORNER ?= tt
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test signoff staircase figures clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/stage.mag
 
-all: setup netlists
+.PHONY: all setup netlists layout test signoff staircase figures clean
+
+all: setup netlists layout
 
 # Python packages the measurement and the plot import, and the folder xschem wants in HOME
 setup: build/.setup
@@ -30,12 +35,23 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	test -s $@ && grep -q '^\.ends' $@
 
+# the drawn stage: Magic runs the layout script in an empty folder, where the
+# kit's generators also write their device cells, and writes the GDS for the plot
+layout: $(LAYOUT)
+$(LAYOUT): layout/stage.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stage.tcl </dev/null >magic.log 2>&1
+	test -s $@ && test -s $(@D)/stage.gds
+
 # the project's test command: measurement tests, then the whole sign-off
 test: all
 	python3 -m pytest -q tests
+	signoff run $(STAGE_CONFIG)
 	signoff run $(CONFIG)
 
 signoff: all
+	signoff run $(STAGE_CONFIG)
 	signoff run $(CONFIG)
 
 # main job: the staircase at one corner, with a plot of OUT
@@ -45,7 +61,15 @@ staircase: all
 	python3 scripts/plot_staircase.py build/signoff/crest_ladder.sim.staircase/spec/staircase/$(CORNER) doc/staircase_$(CORNER).png
 
 # the level shifter's schematic for the README, exported by xschem and rendered with its text
-figures: doc/level_shifter.png
+figures: doc/level_shifter.png doc/stage_layout.png
+
+# the drawn stage, whole and its device strip, through KLayout's Python module
+doc/stage_layout.png: $(LAYOUT) scripts/plot_layout.py
+	mkdir -p build/figures
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/stage.gds build/figures/stage_layout.png build/figures/stage_strip.png
+	pngquant --force --quality 60-90 --output $@ build/figures/stage_layout.png
+	pngquant --force --quality 60-90 --output doc/stage_strip.png build/figures/stage_strip.png
+
 doc/level_shifter.png: xschem/level_shifter.sch
 	mkdir -p build/figures $(HOME)/.xschem
 	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' \

@@ -1,7 +1,6 @@
-* crest-ladder latch set margin: one stage set series and back, 20 fF of wiring on Q and QB
+* crest-ladder latch set margin: one stage set series and back
 
 .param edge=2n tser=1u tpar=2u gap=60n tstop=3u
-.param cwire=20f
 
 Vvdd vdd 0 {vdd}
 
@@ -16,19 +15,13 @@ Rser sersrc ser 1k
 Rpar parsrc par 1k
 
 * stage 3 as it sits at L0: domain on the supply, MP idle, OUT as its upper node
-Xcell 0 vdd out vdd gs gn poff 0 switch_cell
-Xshift ser par vbn vdd q qb vdd 0 vdd 0 level_shifter
-Xdrive q qb gs gn poff vdd 0 gate_driver
+Xdut 0 vdd out vdd vdd ser par vbn vdd 0 stage
 Rload out load 1k
 Cload load 0 5p
 
-* wiring the drawn stage will add to the latch nodes
-Cwq q 0 {cwire}
-Cwqb qb 0 {cwire}
+.ic v(vbn)=0.7 v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcell.gp)=0 v(xdut.xcell.gpb)={vdd}
 
-.ic v(vbn)=0.7 v(q)=0 v(qb)={vdd} v(xcell.gp)=0 v(xcell.gpb)={vdd}
-
-.save v(vdd) v(q) v(qb) v(out) v(xshift.spulse) v(xshift.ppulse)
+.save v(vdd) v(xdut.q) v(xdut.qb) v(out) v(xdut.xshift.spulse) v(xdut.xshift.ppulse)
 .tran 0.2n {tstop} 0 2n uic
 .control
 run

@@ -1,6 +1,21 @@
 * crest-ladder power-down: park at L0, repeat PAR3, raise PD, average the idle current
 .include fixture.sp
-.include warm_start.sp
+
+* start parked at L0 with every latch parallel. The operating point of the
+* floating latches is ambiguous, so runs start from these values (uic). MP's
+* gate latch is left to GN, which holds it on at L0, because the extracted
+* stage is flat and its inner nets have other names.
+.ic v(xdut.vbn)=0.7
+.ic v(xdut.vn2)=0
+.ic v(xdut.vp2)={vdd}
+.ic v(xdut.vn3)=0
+.ic v(xdut.vp3)={vdd}
+.ic v(xdut.xstage1.q)=0
+.ic v(xdut.xstage1.qb)={vdd}
+.ic v(xdut.xstage2.q)=0
+.ic v(xdut.xstage2.qb)={vdd}
+.ic v(xdut.xstage3.q)=0
+.ic v(xdut.xstage3.qb)={vdd}
 
 .param edge=2n tpd=4u tstop=44u
 

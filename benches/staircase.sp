@@ -1,6 +1,21 @@
 * crest-ladder staircase: code 3, 50 kHz, three cycles into 5 pF + 1 kOhm
 .include fixture.sp
-.include warm_start.sp
+
+* start parked at L0 with every latch parallel. The operating point of the
+* floating latches is ambiguous, so runs start from these values (uic). MP's
+* gate latch is left to GN, which holds it on at L0, because the extracted
+* stage is flat and its inner nets have other names.
+.ic v(xdut.vbn)=0.7
+.ic v(xdut.vn2)=0
+.ic v(xdut.vp2)={vdd}
+.ic v(xdut.vn3)=0
+.ic v(xdut.vp3)={vdd}
+.ic v(xdut.xstage1.q)=0
+.ic v(xdut.xstage1.qb)={vdd}
+.ic v(xdut.xstage2.q)=0
+.ic v(xdut.xstage2.qb)={vdd}
+.ic v(xdut.xstage3.q)=0
+.ic v(xdut.xstage3.qb)={vdd}
 
 .param tstep=3.33333u gap=60n hold=1u edge=2n tc0=3u
 .param tstop={tc0+18*tstep+0.5u}

@@ -1,6 +1,21 @@
 * crest-ladder test mode: holds at L1, L2 and L3 with the probe on, then a reset at L3
 .include fixture.sp
-.include warm_start.sp
+
+* start parked at L0 with every latch parallel. The operating point of the
+* floating latches is ambiguous, so runs start from these values (uic). MP's
+* gate latch is left to GN, which holds it on at L0, because the extracted
+* stage is flat and its inner nets have other names.
+.ic v(xdut.vbn)=0.7
+.ic v(xdut.vn2)=0
+.ic v(xdut.vp2)={vdd}
+.ic v(xdut.vn3)=0
+.ic v(xdut.vp3)={vdd}
+.ic v(xdut.xstage1.q)=0
+.ic v(xdut.xstage1.qb)={vdd}
+.ic v(xdut.xstage2.q)=0
+.ic v(xdut.xstage2.qb)={vdd}
+.ic v(xdut.xstage3.q)=0
+.ic v(xdut.xstage3.qb)={vdd}
 
 .param tstep=3.33333u gap=60n hold=1u edge=2n dwell=12u
 .param t1=3u t2={t1+dwell} t3={t2+tstep} t4={t3+tstep} t5={t4+dwell}

@@ -407,8 +407,9 @@ def measure_powerdown(waves, deck_path=None):
 
 # latch set margin
 
-SET_PULSE = "xshift.spulse"
-RESET_PULSE = "xshift.ppulse"
+SET_PULSE = "xdut.xshift.spulse"
+RESET_PULSE = "xdut.xshift.ppulse"
+LATCH_Q = ("xdut.q", "xdut.qb")
 
 
 def first_pulse(waves, node, vdd, after):
@@ -426,8 +427,8 @@ def first_pulse(waves, node, vdd, after):
 
 def flip_time(waves, vdd, start, stop, to_series):
     """Time from a pulse's start until Q and QB have both crossed mid-supply, or None."""
-    q = crossings(waves.time, waves["q"], vdd / 2, rising=to_series)
-    qb = crossings(waves.time, waves["qb"], vdd / 2, rising=not to_series)
+    q = crossings(waves.time, waves[LATCH_Q[0]], vdd / 2, rising=to_series)
+    qb = crossings(waves.time, waves[LATCH_Q[1]], vdd / 2, rising=not to_series)
     q = q[(q > start) & (q < stop)]
     qb = qb[(qb > start) & (qb < stop)]
     if len(q) == 0 or len(qb) == 0:
@@ -463,12 +464,89 @@ def measure_latch(waves, deck_path=None):
     return report
 
 
+# single stage step
+
+STEP_PINS = ("ser", "par")
+STEP_TARGETS = (0, 1, 0)
+
+
+class StageStep(Staircase):
+    """The refresh, the step up and the step down of the step bench.
+
+    The slots are found as the staircase finds them, from the ser and par pins of
+    one stage, so the staircase's settled levels and settling times apply unchanged.
+    """
+
+    def __init__(self, waves, vdd):
+        self.waves = waves
+        self.vdd = vdd
+        time = waves.time
+
+        asserting = phase_edges(waves, STEP_PINS, vdd / 2, rising=True)
+        up = next((i for i, (_, pin) in enumerate(asserting) if pin == "ser"), None)
+        if up is None:
+            raise MeasureError("no rising edge of ser found, so the stage never steps up")
+        if up == 0:
+            raise MeasureError("no parallel refresh (par rising) before the step up")
+        if up + 1 == len(asserting):
+            raise MeasureError(
+                f"no rising edge of par after ser rising at {asserting[up][0] * 1e6:.4f} us, "
+                "so the stage never steps down"
+            )
+        edge_time, pin = asserting[up + 1]
+        if pin != "par":
+            raise MeasureError(
+                f"the asserting edge after the step up is {pin} rising at {edge_time * 1e6:.4f} us, "
+                "expected par"
+            )
+        sequence = asserting[up - 1:up + 2]
+
+        # slots of the refresh and the two steps
+        falling = np.array([t for t, _ in phase_edges(waves, STEP_PINS, vdd / 2, rising=False)])
+        next_edges = [t for t, _ in asserting[up:up + 3]] + [np.inf]
+        self.edges = []
+        self.slot_ends = []
+        for (edge_time, pin), next_edge in zip(sequence, next_edges):
+            position = np.searchsorted(falling, edge_time, side="right")
+            end = falling[position] if position < len(falling) else time[-1]
+            end = min(end, next_edge, time[-1])
+            if end - LEVEL_WINDOW < edge_time:
+                raise MeasureError(
+                    f"slot after {pin} rising at {edge_time * 1e6:.4f} us is shorter than "
+                    f"{LEVEL_WINDOW * 1e9:.0f} ns"
+                )
+            self.edges.append((edge_time, pin))
+            self.slot_ends.append(end)
+
+        self.levels = [self.settled(waves["out"], end) for end in self.slot_ends]
+        for (edge_time, pin), level, target in zip(self.edges, self.levels, STEP_TARGETS):
+            if abs(level - target * vdd) > LEVEL_TOLERANCE * vdd:
+                raise MeasureError(
+                    f"out settles at {level:.4g} V after {pin} rising at {edge_time * 1e6:.4f} us, "
+                    f"more than {LEVEL_TOLERANCE:g} VDD from {target} VDD"
+                )
+
+
+def measure_step(waves, deck_path=None):
+    report = Report()
+    vdd = supply_voltage(waves)
+    step = StageStep(waves, vdd)
+    up, down = step.settle_times()
+    report.figure("settle_us", max(up, down) * 1e6)
+    report.figure("settle_up_us", up * 1e6)
+    report.figure("settle_down_us", down * 1e6)
+    report.figure("step_up_v", step.levels[1] - step.levels[0])
+    report.figure("step_down_v", step.levels[1] - step.levels[2])
+    return report
+
+
 BENCHES = {
     "staircase": measure_staircase,
     "startup": measure_startup,
     "testmode": measure_testmode,
     "powerdown": measure_powerdown,
     "latch": measure_latch,
+    "step": measure_step,
 }
 
 

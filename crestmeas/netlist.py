@@ -17,13 +17,20 @@ TERMINAL_NAMES = (
 )
 
 
-# p-well and its deep n-well, per leaf cell. The kit's pw2dn diode is not
-# instanced on these (it stops ngspice), so their bias is checked from the waveforms.
+# p-well and its deep n-well, per leaf cell and for the drawn stage, whose
+# extracted netlist is flat with the leaves' nets as xcell_con and so on. The
+# kit's pw2dn diode is not instanced on these (it stops ngspice), so their bias
+# is checked from the waveforms.
 WELL_JUNCTIONS = {
+    "stage": (
+        ("xshift_scas", "vcas"), ("xshift_pcas", "vcas"),
+        ("xcell_con", "vp"), ("xcell_coff", "vp"), ("vnu", "vpu"), ("vn", "vp"),
+    ),
     "level_shifter": (("scas", "vcas"), ("pcas", "vcas")),
     "switch_cell": (("con", "vp"), ("coff", "vp"), ("vnu", "vpu"), ("vn", "vp")),
     "discharge_switch": (("mid", "out"),),
 }
+DRAWN_CELLS = ("stage",)
 
 
 @dataclass
@@ -230,7 +237,20 @@ def _expand(deck, path, model, nets, devices, junctions, depth, wells=None):
         return f"{path}.{node}"
 
     if wells is not None:
-        for pwell, deep_nwell in WELL_JUNCTIONS.get(model, ()):
+        pairs = WELL_JUNCTIONS.get(model, ())
+        if model in DRAWN_CELLS:
+            # only an extracted stage has these nets; a schematic one holds the leaves
+            inner = set()
+            for line in subcircuit.lines:
+                inner.update(_tokens(line))
+            known = inner | set(subcircuit.ports)
+            drawn = any(net in inner and net not in subcircuit.ports for pair in pairs for net in pair)
+            missing = sorted(pair for pair in pairs if pair[0] not in known or pair[1] not in known)
+            if drawn and missing:
+                raise MeasureError(f"{model} at {path} lacks the well nets {missing}")
+            if not drawn:
+                pairs = ()
+        for pwell, deep_nwell in pairs:
             wells.append((path, net(pwell), net(deep_nwell)))
 
     for line in subcircuit.lines:

@@ -27,17 +27,32 @@ class Waveforms:
         self.vectors = {name: np.asarray(v, dtype=float) for name, v in vectors.items()}
         self.source = source
 
-    def __contains__(self, name):
+    def resolve(self, name):
+        """The stored name of a net given by its schematic path, or None.
+
+        Inside a drawn cell the extracted netlist is flat, so a deeper net such as
+        xdut.xshift.spulse is stored as xdut.xshift_spulse.
+        """
         name = normalise_name(name)
-        return name in GROUND_NETS or name in self.vectors
+        if name in GROUND_NETS or name in self.vectors:
+            return name
+        parts = name.split(".")
+        for keep in range(len(parts) - 2, 0, -1):
+            flat = ".".join(parts[:keep]) + "." + "_".join(parts[keep:])
+            if flat in self.vectors:
+                return flat
+        return None
+
+    def __contains__(self, name):
+        return self.resolve(name) is not None
 
     def __getitem__(self, name):
-        name = normalise_name(name)
-        if name in GROUND_NETS:
+        stored = self.resolve(name)
+        if stored is None:
+            raise MeasureError(f"vector '{normalise_name(name)}' is missing from {self.source}")
+        if stored in GROUND_NETS:
             return np.zeros_like(self.time)
-        if name not in self.vectors:
-            raise MeasureError(f"vector '{name}' is missing from {self.source}")
-        return self.vectors[name]
+        return self.vectors[stored]
 
 
 def read_raw(path):

@@ -199,3 +199,74 @@ during the walk-down after a reset at L3, when the 5 pF load and the 10 pF probe
 return through MS3. The always-on long PMOS no longer loses charge to a swinging
 gate, so MN and MP turned on a little faster. The long PMOS went to 0.42 um wide and
 the GN load from 2/2 to 4/2, and the figure is 0.38 V (run ``ci-closing``).
+
+The drawn stage
+---------------
+
+The entries below come from drawing the stage in Magic. Their figures are from
+``signoff extract`` and Magic's DRC on the layout as it stood, and from run
+``drawn-sims`` (``signoff sim`` of single benches on the extracted stage).
+
+Deep n-well diodes that Magic does not extract
+----------------------------------------------
+
+The leaves carried the kit's ps2dn diode on each deep n-well, so that the schematic
+saw the well's junction to the substrate. Magic extracts a deep n-well as a plain
+capacitance to the substrate (120 aF/um2 and its sidewall), and extracts the ps2dn
+device only under the photodiode marker, so LVS of a test cell with one deep n-well
+found the diode in the schematic and none in the layout. The diodes are out of the
+switch cell and the level shifter, and the extracted capacitance stands in for them
+in every bench. A deep n-well never forward-biases here, because each sits on a node
+at or above the substrate, so nothing is lost but the junction's nonlinearity.
+
+Thin taps in a thick-oxide n-well
+---------------------------------
+
+The first switch domain was drawn with the kit's ``deep_nwell_draw``, whose ring tap
+is a thin-oxide n-tap. With MS and the hold PMOS in the same n-well, that n-well is a
+high-voltage one and Magic's DRC gave diff/tap.21 on the ring. The domain now uses
+``mvdeep_nwell_draw``. For the same reason the switch domain cannot share an n-well
+with the gate driver's thin devices, so it has a deep n-well of its own, 7 um from the
+driver's, with VN, GS, GN, POFF and VP carried across on metal2.
+
+Ring taps of abutted deep n-wells
+---------------------------------
+
+The shifter's floating half and the gate driver are both on VP and were first abutted
+so that their deep n-wells would merge. Each cell draws its own ring, and the two
+n-tap rings then overlapped at the shared edge: licon.2 and an overlap of contacts
+between subcells. The driver now sits 1.2 um to the right, and the top cell fills the
+gap with deep n-well and n-well and carries VN, Q, QB and VP across on metal2.
+
+VNU run over MP's drain risers
+------------------------------
+
+The first LVS of the switch cell reported VP shorted to VNU and VPU. The metal3 run
+that carries VNU from MS's drains went on past the domain into MP's island and
+crossed the metal3 risers that take MP's drains (VP) to the plate bus, and from there
+the latch sources (VPU). VNU now turns down at the edge of the domain and enters the
+island below MP.
+
+Initial conditions on MP's gate latch
+-------------------------------------
+
+With the extracted stage in the ladder, every staircase run stopped at once with an
+``.ic`` syntax error on ``xdut.xstage1.xcell.gpb``. Sign-off renames a drawn cell's
+inner nets (``xcell_gpb`` in the flat extraction) only where the deck itself
+instantiates that cell, and the ladder's stages sit one level down, inside the SPICE
+top level. The decks no longer set MP's gate latch: GN holds it on at L0, and the
+runs start from the same parked state (staircase at tt: 7 levels, PRF 1.64). The other
+start values moved from an included file into each deck, where the renaming reaches
+them.
+
+A schematic-only fault on a drawn cell
+--------------------------------------
+
+The planted fault that swaps the set PMOS's width and length patches the level
+shifter's schematic. Once the stage is drawn, the ladder's benches simulate its
+extraction, so that slip no longer reaches any bench, and only LVS can see that the
+schematic and the layout disagree. A second circuit fault now reaches the set margin
+through a cell that is still simulated from its schematic: the bias mirror's
+reference diode drawn at ten times its width, which leaves every pulse sink at a
+tenth of its current. At tt, ff_cold, ss_cold and ff_hot no latch is set (margin 0),
+and at ss_hot the margin drops from 3.96 to 2.69 (run ``fault-trial``).

@@ -320,8 +320,10 @@ def powerdown(pd_fall=None, seed=3):
     return time, vectors, expected
 
 
-def latch(set_pulse=50e-9, set_flip=(10e-9, 12e-9), reset_pulse=40e-9, reset_flip=(20e-9, 8e-9), seed=4):
+def latch(set_pulse=50e-9, set_flip=(10e-9, 12e-9), reset_pulse=40e-9, reset_flip=(20e-9, 8e-9), seed=4, joint="."):
     """A latch set by a SER pulse and reset by the PAR pulse after it, with a refresh first.
+
+    joint "_" names the pulse nets as an extracted stage does (xdut.xshift_spulse).
 
     Each flip gives the times from its pulse's start at which Q and QB cross
     mid-supply, or None for a latch that never crosses over.
@@ -346,10 +348,10 @@ def latch(set_pulse=50e-9, set_flip=(10e-9, 12e-9), reset_pulse=40e-9, reset_fli
 
     vectors = {
         "v(vdd)": np.full_like(time, VDD),
-        "v(q)": ramps(time, 0.0, q_points),
-        "v(qb)": ramps(time, VDD, qb_points),
-        "v(xshift.spulse)": ramps(time, 0.0, set_points),
-        "v(xshift.ppulse)": ramps(time, 0.0, reset_points),
+        "v(xdut.q)": ramps(time, 0.0, q_points),
+        "v(xdut.qb)": ramps(time, VDD, qb_points),
+        f"v(xdut.xshift{joint}spulse)": ramps(time, 0.0, set_points),
+        f"v(xdut.xshift{joint}ppulse)": ramps(time, 0.0, reset_points),
     }
     return time, vectors
 

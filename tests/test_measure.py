@@ -476,7 +476,7 @@ def test_latch_that_never_flips_scores_zero(tmp_path, synth, set_flip, reset_fli
 
 def test_latch_pulse_that_never_ends_fails(tmp_path, synth):
     time, vectors = synth.latch()
-    vectors["v(xshift.spulse)"] = np.where(time > 1.0e-6, synth.VDD, 0.0)
+    vectors["v(xdut.xshift.spulse)"] = np.where(time > 1.0e-6, synth.VDD, 0.0)
     folder = synth.write_run(tmp_path / "run", "latch", time, vectors)
     with pytest.raises(MeasureError, match="never ends"):
         measure("latch", str(folder))
@@ -484,8 +484,72 @@ def test_latch_pulse_that_never_ends_fails(tmp_path, synth):
 
 def test_latch_missing_pulse_vector_fails(tmp_path, synth):
     time, vectors = synth.latch()
-    del vectors["v(xshift.ppulse)"]
+    del vectors["v(xdut.xshift.ppulse)"]
     folder = synth.write_run(tmp_path / "run", "latch", time, vectors)
     with pytest.raises(MeasureError, match="xshift.ppulse"):
         measure("latch", str(folder))
 
+
+
+DRAWN_STAGE_DECK = """stage wells
+.include cells.spice
+xdut vn vp vnu vpu vcas stage
+.end
+"""
+
+EXTRACTED_STAGE = """.subckt stage vn vp vnu vpu vcas
+x0 vnu gs vp vp sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5
+x1 xshift_setb vcas xshift_scas xshift_scas sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+x2 xshift_rstb vcas xshift_pcas xshift_pcas sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+x3 xcell_gp vp xcell_con xcell_con sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+x4 xcell_gpb vp xcell_coff xcell_coff sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+c0 xcell_con vp 1.2f
+.ends
+"""
+
+SCHEMATIC_STAGE = """.subckt stage vn vp vnu vpu vcas
+xcell vn vp vnu vpu switch_cell
+.ends
+.subckt switch_cell vn vp vnu vpu
+x0 gp vp con con sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+x1 gpb vp coff coff sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+.ends
+"""
+
+
+@pytest.mark.parametrize("cells, expected", [
+    (EXTRACTED_STAGE, {
+        ("xdut.xshift_scas", "vcas"), ("xdut.xshift_pcas", "vcas"), ("xdut.xcell_con", "vp"),
+        ("xdut.xcell_coff", "vp"), ("vnu", "vpu"), ("vn", "vp"),
+    }),
+    (SCHEMATIC_STAGE, {("xdut.xcell.con", "vp"), ("xdut.xcell.coff", "vp"), ("vnu", "vpu"), ("vn", "vp")}),
+])
+def test_wells_of_drawn_and_schematic_stage(tmp_path, cells, expected):
+    (tmp_path / "run.sp").write_text(DRAWN_STAGE_DECK)
+    (tmp_path / "cells.spice").write_text(cells)
+    wells = []
+    flatten(read_deck(str(tmp_path / "run.sp")), wells=wells)
+    assert {(pwell, deep_nwell) for _, pwell, deep_nwell in wells} == expected
+
+
+def test_drawn_stage_with_a_well_net_missing_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(DRAWN_STAGE_DECK)
+    (tmp_path / "cells.spice").write_text(EXTRACTED_STAGE.replace("xcell_coff", "xcell_off"))
+    with pytest.raises(MeasureError, match="xcell_coff"):
+        flatten(read_deck(str(tmp_path / "run.sp")), wells=[])
+
+
+def test_set_margin_on_extracted_net_names(tmp_path, synth):
+    # An extracted stage is flat, so the pulse nets come back as xdut.xshift_spulse.
+    time, vectors = synth.latch(joint="_")
+    folder = synth.write_run(tmp_path / "run", "latch", time, vectors)
+    assert figures_of(measure("latch", str(folder)))["set_margin"] == pytest.approx(40 / 20, rel=1e-3)
+
+
+def test_flat_name_lookup_prefers_the_schematic_path():
+    waves = Waveforms([0.0, 1.0], {"xdut.xshift.spulse": [0.0, 1.0], "xdut.xshift_spulse": [5.0, 5.0]})
+    assert waves["v(xdut.xshift.spulse)"][1] == 1.0
+    flat = Waveforms([0.0, 1.0], {"xdut.xstage1.xcell_gp": [0.0, 2.0]})
+    assert flat["xdut.xstage1.xcell.gp"][1] == 2.0
+    with pytest.raises(MeasureError, match="xdut.xstage1.xcell.gpb"):
+        flat["xdut.xstage1.xcell.gpb"]

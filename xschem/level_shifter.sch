@@ -460,13 +460,9 @@ T {100x the
 reference
 diode} 2780 1420 0 0 0.25 0.25 {layer=10}
 
-C {sky130_fd_pr/diode.sym} 2600 1600 0 0 {name=Ddnw model=model__parasitic__diode_ps2dn spiceprefix=X area=100 perim=40}
-N 2600 1630 2600 1700 {lab=VSS}
-N 2600 1570 2600 1530 {lab=VCAS}
-C {devices/lab_pin.sym} 2600 1530 0 0 {name=l29 lab=VCAS}
-T {cascode island,
-deep n-well on
-VCAS, 10 x 10 um} 2615 1640 0 0 0.25 0.25 {layer=10}
+T {cascode island, deep n-well on VCAS:
+its junction to the substrate is the
+drawn stage's extracted capacitance} 2600 1560 0 0 0.25 0.25 {layer=10}
 
 N 1760 -100 2790 -100 {lab=VP}
 N 1770 620 2830 620 {lab=VN}

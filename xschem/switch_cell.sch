@@ -12,10 +12,11 @@ T {thick oxide, both latch nodes are pulled from the domain below} 600 -560 0 0 
 T {MP on, held by GN through a cascode on VP} 560 180 0 0 0.3 0.3 {layer=10}
 T {MP off, pulsed from this domain
 before MS turns on} 1140 180 0 0 0.3 0.3 {layer=10}
-T {deep n-well diodes} -120 190 0 0 0.3 0.3 {layer=10}
+T {substrate} -120 190 0 0 0.3 0.3 {layer=10}
 T {The domain's p-wells sit in a deep n-well on VP, and MP with its latch in one on VPU,
-kept out from under the capacitor. The kit's p-well diode stops ngspice in this cell,
-so it is left out and crestmeas checks every p-well bias.} 700 270 0 0 0.25 0.25 {layer=13}
+kept out from under the capacitor. Magic extracts each deep n-well as a capacitance to
+the substrate, not as the kit's ps2dn diode, so the drawn stage carries it and this cell
+has no diode. The kit's p-well diode stops ngspice, so crestmeas checks every p-well bias.} 700 270 0 0 0.25 0.25 {layer=13}
 C {devices/iopin.sym} -120 160 0 1 {name=p1
 lab=VN
 sim_pinnumber=1}
@@ -256,26 +257,7 @@ N 1400 90 1400 160 {lab=VN}
 N 1400 60 1520 60 {lab=VN}
 N 1520 60 1520 160 {lab=VN}
 N 1400 160 1520 160 {lab=VN}
-C {sky130_fd_pr/diode.sym} 120 260 0 0 {name=Ddnw
-model=model__parasitic__diode_ps2dn
-spiceprefix=X
-area=1200
-perim=140}
-C {sky130_fd_pr/diode.sym} 440 260 0 0 {name=Ddnwu
-model=model__parasitic__diode_ps2dn
-spiceprefix=X
-area=140
-perim=48}
-C {devices/lab_pin.sym} 120 200 0 1 {name=l10
-lab=VP}
-C {devices/lab_pin.sym} 440 200 0 1 {name=l11
-lab=VPU}
-N 120 230 120 200 {lab=VP}
-N 440 230 440 200 {lab=VPU}
-N -120 320 120 320 {lab=VSS}
-N 120 290 120 320 {lab=VSS}
-N 120 320 440 320 {lab=VSS}
-N 440 290 440 320 {lab=VSS}
+N -120 320 -40 320 {lab=VSS}
 T {82 units of 1.82 pF,
 149 pF} -160 60 0 0 0.25 0.25 {layer=14}
 T {0.65 kOhm at ss_hot,

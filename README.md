@@ -27,9 +27,9 @@ Sections III and IV) from 16 stages at 100 V down to 3 stages at 5.4 V.
 Each stage is one `stage` subcircuit: a `switch_cell` (flying capacitor, MS, MN, MP and MP's
 gate latch in the domain above), a pulsed cascode `level_shifter` and a break-before-make
 `gate_driver`. The five leaf cells are drawn in xschem, which netlists them into `build/`,
-and `stage` and the top level `crest_ladder` are SPICE above them. The sequencer, the
-real-number model and the layout of the stage are not built yet; `signoff/pending` lists
-them.
+and `stage` and the top level `crest_ladder` are SPICE above them. The stage is drawn in
+Magic, and every bench simulates its extraction three times. The sequencer and the
+real-number model are not built yet; `signoff/pending` lists them.
 
 ## The level shifter
 
@@ -55,6 +55,45 @@ tracks the sink current and no long channel dumps charge into a delay node. Each
 cascode source is coupled to VCAS by 50 fF and sits in a deep n-well island on VCAS,
 so when stage 3's VCAS (VP2) steps by VDD the sources follow it and never end up above
 their well.
+
+## The drawn stage
+
+![The drawn stage](doc/stage_layout.png)
+
+`layout/stage.tcl` draws one stage in Magic (`make layout`): it places the kit's own
+device generators and wires every device by explicit coordinates. The stage is
+286.7 um by 320.0 um, 0.0918 mm2 (`stage.area_um2` of the stage's sign-off), and almost
+all of it is the flying capacitor: 9 by 9 units of 30 um cap_mim_m3_1 above a 40 um
+strip of devices, and an 82nd unit in the strip. The bottom plates abut into one
+metal3 plane (VN), and metal4 bridges join the top plates to a VP bus under the array.
+No deep n-well lies under the capacitor.
+
+![The device strip](doc/stage_strip.png)
+
+The strip holds, from the left:
+
+| Block | Deep n-well | What it holds |
+|---|---|---|
+| Level shifter, ground side | none | the two edge detectors one above the other, and the two pulse sinks as a matched pair of ten 5/1 fingers in the same orientation |
+| Cascode island | on VCAS, 47 um2 | the two cascodes, each in its own p-well, and their 50 fF capacitors beside it |
+| Level shifter, floating side | on VP, 228 um2 | receivers and the weak latch, its halves mirrored about a VP spine |
+| Gate driver | on VP, 654 um2, merged with the shifter's | the break-before-make driver in six rails |
+| Switch domain | on VP, 1026 um2 | MS (six 5/0.5 fingers), MN, and the hold and pull devices of MP's gate, CON and COFF each in a p-well of its own |
+| MP's island | on VPU, 352 um2 | MP (four 4/0.5 fingers) and its gate latch, with the latch NMOS in a p-well on VNU |
+
+The switch domain has a deep n-well of its own, 7 um from the driver's, because its
+thick-oxide devices need an n-well that holds no thin-oxide device. Q and QB carry
+5.7 and 5.6 fF of wiring inside the shifter. The gate driver adds Mb1's gate strap to
+Q only (2.35 fF against 0.55 fF on QB), which the latch's set margin absorbs. The
+extraction gives each floating stage 1.06 pF from VN to the substrate (bottom plates
+and their plane), 0.30 pF from VP (the deep n-wells and plate wiring) and 0.05 pF
+from VPU; the estimated wire loads that stood for these are gone, and only the OUT
+route to the pad is still an estimate.
+
+`signoff/crest_ladder_stage.toml` signs the stage off alone: DRC in Magic and KLayout,
+LVS, extraction, and `stage_settling`, one stage lifting the actuator by one VDD and
+lowering it (bench `step`). A planted layout fault, one via of MS's drain straps left
+off, is caught by LVS.
 
 ## Results
 
@@ -157,13 +196,15 @@ Every row not met, and every part not built, stands in `signoff/pending` with it
 ## Using it
 
 The first two commands do their own set-up (Python packages, xschem's folder) on a fresh
-machine of this kind, which already carries ngspice, xschem, the SKY130 kit and `signoff`.
+machine of this kind, which already carries ngspice, xschem, Magic, KLayout, the SKY130
+kit and `signoff`.
 
 | Command | What it does |
 |---|---|
-| `make staircase` | Netlists the leaves from their schematics, runs the staircase at the typical corner, prints its figures and writes `doc/staircase_tt.png` (set `CORNER=ss_cold` for another corner) |
-| `make test` | The project's test command: the measurement tests (pytest), then `signoff run signoff/crest_ladder.toml` whole |
-| `make figures` | Exports the level shifter's schematic to `doc/level_shifter.png` (needs Debian's `librsvg2-bin` and `pngquant`) |
+| `make staircase` | Netlists the leaves from their schematics, draws the stage, runs the staircase at the typical corner, prints its figures and writes `doc/staircase_tt.png` (set `CORNER=ss_cold` for another corner) |
+| `make layout` | Draws the stage in Magic into `build/layout/` (`stage.mag` with the generated device cells, and `stage.gds`) |
+| `make test` | The project's test command: the measurement tests (pytest), then `signoff run` whole on `signoff/crest_ladder_stage.toml` and on `signoff/crest_ladder.toml` |
+| `make figures` | Exports the level shifter's schematic to `doc/level_shifter.png` and renders the layout to `doc/stage_layout.png` and `doc/stage_strip.png` (needs Debian's `librsvg2-bin` and `pngquant`) |
 
 The project needs the sign-off tool `signoff`, installed on this machine. Only a run whose
 last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing is
@@ -174,12 +215,13 @@ on the pending list.
 | Path | Contents |
 |---|---|
 | `xschem/` | The five leaf schematics, drawn in xschem, with the reason for each size beside the device |
-| `circuit/` | `stage`, the top level `crest_ladder` and the estimated wire loads |
-| `benches/` | The ngspice testbenches: staircase, startup, testmode, powerdown, latch |
+| `circuit/` | `stage`, the top level `crest_ladder` and the estimated wire load of the OUT route |
+| `layout/` | The Magic script that draws the stage |
+| `benches/` | The ngspice testbenches: staircase, startup, testmode, powerdown, latch, and step for the stage alone |
 | `crestmeas/` | The measurement that turns a run's waveforms into figures |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations of the ladder and of the drawn stage, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement, their inputs (`tests/cases/`) and planted faults |
-| `scripts/` | The staircase plot |
+| `scripts/` | The staircase plot and the layout rendering |
 | `doc/` | Design review, design failures, plots |
 
 ## Documents
