@@ -100,6 +100,23 @@ def supply_voltage(waves):
 
 # staircase cycles
 
+def slot_ends(edges, followings, falling, time):
+    """Where each asserting edge's slot ends: its phase falling, the next edge or the run's end."""
+    ends = []
+    for index, (edge_time, pin) in enumerate(edges):
+        following = followings[index] if index < len(followings) else np.inf
+        position = np.searchsorted(falling, edge_time, side="right")
+        end = falling[position] if position < len(falling) else time[-1]
+        end = min(end, following, time[-1])
+        if end - LEVEL_WINDOW < edge_time:
+            raise MeasureError(
+                f"slot after {pin} rising at {edge_time * 1e6:.4f} us is shorter than "
+                f"{LEVEL_WINDOW * 1e9:.0f} ns"
+            )
+        ends.append(end)
+    return ends
+
+
 class Staircase:
     """The six steps of one cycle with their slots and settled levels."""
 
@@ -130,21 +147,9 @@ class Staircase:
         start = cycle * len(CYCLE_ORDER)
 
         # slots of the previous step and the six steps
-        self.edges = []
-        self.slot_ends = []
-        for index in range(start - 1, start + len(CYCLE_ORDER)):
-            edge_time, pin = sequence[index]
-            following = sequence[index + 1][0] if index + 1 < len(sequence) else np.inf
-            position = np.searchsorted(falling, edge_time, side="right")
-            end = falling[position] if position < len(falling) else time[-1]
-            end = min(end, following, time[-1])
-            if end - LEVEL_WINDOW < edge_time:
-                raise MeasureError(
-                    f"slot after {pin} rising at {edge_time * 1e6:.4f} us is shorter than "
-                    f"{LEVEL_WINDOW * 1e9:.0f} ns"
-                )
-            self.edges.append((edge_time, pin))
-            self.slot_ends.append(end)
+        self.edges = sequence[start - 1:start + len(CYCLE_ORDER)]
+        followings = [t for t, _ in sequence[start:start + len(CYCLE_ORDER) + 1]]
+        self.slot_ends = slot_ends(self.edges, followings, falling, time)
 
         self.levels = [self.settled(out, end) for end in self.slot_ends]
         self.period = sequence[start][0] - sequence[start - len(CYCLE_ORDER)][0]
@@ -503,20 +508,8 @@ class StageStep(Staircase):
 
         # slots of the refresh and the two steps
         falling = np.array([t for t, _ in phase_edges(waves, STEP_PINS, vdd / 2, rising=False)])
-        next_edges = [t for t, _ in asserting[up:up + 3]] + [np.inf]
-        self.edges = []
-        self.slot_ends = []
-        for (edge_time, pin), next_edge in zip(sequence, next_edges):
-            position = np.searchsorted(falling, edge_time, side="right")
-            end = falling[position] if position < len(falling) else time[-1]
-            end = min(end, next_edge, time[-1])
-            if end - LEVEL_WINDOW < edge_time:
-                raise MeasureError(
-                    f"slot after {pin} rising at {edge_time * 1e6:.4f} us is shorter than "
-                    f"{LEVEL_WINDOW * 1e9:.0f} ns"
-                )
-            self.edges.append((edge_time, pin))
-            self.slot_ends.append(end)
+        self.edges = sequence
+        self.slot_ends = slot_ends(sequence, [t for t, _ in asserting[up:up + 3]], falling, time)
 
         self.levels = [self.settled(waves["out"], end) for end in self.slot_ends]
         for (edge_time, pin), level, target in zip(self.edges, self.levels, STEP_TARGETS):

@@ -97,57 +97,70 @@ off, is caught by LVS.
 
 ## Results
 
-Transistors on the schematic, with estimated wire loads, simulated by
-`signoff run signoff/crest_ladder.toml` at the five corners of the specification and at
-sf_cold (process sf, 1.7 V, -40 C, high passives), a crossing that our own
-configuration adds because the first cut failed there. The stage is not drawn yet, so
-rows that the specification states on the extracted stage are judged here on the
-schematic, and stay open until the layout exists.
+Transistors, with the stage's extraction in place of its three leaves in every bench,
+simulated by `signoff run signoff/crest_ladder.toml` at the five corners of the
+specification and at sf_cold (process sf, 1.7 V, -40 C, high passives), a crossing that
+our own configuration adds because the first cut failed there. The bias mirror and the
+discharge switch are not drawn and run from their schematics, with the OUT route as an
+estimated wire load; sign-off's own table calls such a mixed netlist "on the schematic",
+although the stage in it is the extracted one. The last row is the stage's own
+configuration, one stage alone on its extraction.
 
 | Row (specification unless marked own) | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|---|---|
 | Settled levels on their intended step | at least 7 | levels | 7 | 7 | 7 | 7 | 7 | 7 |
-| Top level over VDD | at least 2.65 | x VDD | 2.880 | 2.892 | 2.891 | 2.867 | 2.867 | 2.894 |
-| Worst step against the mean step | at most 8 | % | 4.35 | 3.92 | 3.91 | 4.85 | 4.85 | 3.85 |
-| PRF, 5 pF, 50 kHz | at least 1.3 |  | 1.67 | 1.70 | 1.67 | 1.62 | 1.60 | 1.66 |
-| Supply power, full amplitude | at most 8 at tt | uW | 4.03 |  |  |  |  |  |
-| Settling to 1% of the step | at most 1 | us | 0.41 | 0.49 | 0.52 | 0.29 | 0.37 | 0.51 |
-| Device voltage, staircase | at most 2 | x VDD | 1.84 | 1.69 | 1.89 | 1.77 | 1.93 | 1.78 |
-| Top level after start-up from empty capacitors | at least 2.65 | x VDD | 2.880 | 2.892 | 2.891 | 2.867 | 2.867 | 2.894 |
-| Device voltage, start-up | at most 2 | x VDD | 1.84 | 1.69 | 1.89 | 1.77 | 1.93 | 1.78 |
-| Test-mode droop over 10 us, probe attached | at most 3 | % | 1.09 | 1.00 | 1.00 | 1.21 | 1.21 | 1.00 |
-| Device voltage, test mode and reset walk-down | at most 2 | x VDD | 1.80 | 1.65 | 1.86 | 1.72 | 1.86 | 1.75 |
-| Power-down current | at most 100 at ff_hot | nA |  |  |  |  | 4.0 |  |
-| Latch set margin, 20 fF on Q and QB (own) | at least 2 | x | 4.81 | 5.24 | 3.25 | 7.48 | 4.90 | 5.24 |
-| P-well forward bias, staircase (own) | at most 0.4 | V | 0.33 | 0.24 | 0.29 | 0.36 | 0.26 | 0.30 |
-| P-well forward bias, test mode (own) | at most 0.4 | V | 0.35 | 0.34 | 0.33 | 0.38 | 0.37 | 0.34 |
-| Thin-oxide voltage over its 1.95 V rating (own, out of reach) | at most 1 |  | 1.09 | 1.01 | 1.02 | 1.20 | 1.17 | 1.13 |
+| Top level over VDD | at least 2.65 | x VDD | 2.887 | 2.898 | 2.897 | 2.875 | 2.875 | 2.898 |
+| Worst step against the mean step | at most 8 | % | 4.07 | 3.65 | 3.63 | 4.55 | 4.55 | 3.65 |
+| PRF, 5 pF, 50 kHz | at least 1.3 |  | 1.64 | 1.68 | 1.66 | 1.59 | 1.57 | 1.62 |
+| Supply power, full amplitude | at most 8 at tt | uW | 4.11 |  |  |  |  |  |
+| Settling to 1% of the step | at most 1 | us | 0.42 | 0.51 | 0.53 | 0.30 | 0.37 | 0.54 |
+| Device voltage, staircase | at most 2 | x VDD | 1.84 | 1.69 | 1.90 | 1.77 | 1.93 | 1.79 |
+| Top level after start-up from empty capacitors | at least 2.65 | x VDD | 2.887 | 2.898 | 2.897 | 2.875 | 2.875 | 2.898 |
+| Device voltage, start-up | at most 2 | x VDD | 1.84 | 1.69 | 1.90 | 1.77 | 1.93 | 1.79 |
+| Test-mode droop over 10 us, probe attached | at most 3 | % | 1.06 | 0.96 | 0.96 | 1.16 | 1.17 | 0.96 |
+| Device voltage, test mode and reset walk-down | at most 2 | x VDD | 1.81 | 1.66 | 1.86 | 1.72 | 1.87 | 1.75 |
+| Power-down current | at most 100 at ff_hot | nA |  |  |  |  | 3.5 |  |
+| Latch set margin (own) | at least 2 | x | 5.64 | 5.81 | 3.96 | 8.56 | 6.01 | 6.44 |
+| P-well forward bias, staircase (own) | at most 0.4 | V | 0.33 | 0.23 | 0.28 | 0.33 | 0.25 | 0.33 |
+| P-well forward bias, test mode (own) | at most 0.4 | V | 0.35 | 0.36 | 0.33 | 0.39 | 0.36 | 0.36 |
+| Thin-oxide voltage over its 1.95 V rating (own, out of reach) | at most 1 |  | 1.04 | 0.98 | 0.99 | 1.15 | 1.13 | 1.03 |
+| One stage alone, settling to 1% of one step (`stage_settling`) | at most 1 | us | 0.24 | 0.30 | 0.33 | 0.16 | 0.20 |  |
 
-With 16 fixed mismatch seeds, the worst step deviation at tt is 4.35% against 8%, every
+With 16 fixed mismatch seeds, the worst step deviation at tt is 4.07% against 8%, every
 sample at ff_cold and at sf_cold settles all 7 levels, and the set margin at ss_hot,
-where it is smallest, lies between 2.56 and 3.90 against 2. The stretch PRF of 1.8 is
-missed at 1.67. The thin-oxide row is our own: at the fast corners VDD equals the
-device's 1.95 V rating, so it allows no node past a rail at all, and after three
+where it is smallest, lies between 3.45 and 4.50 against 2. The layout's real wiring on
+Q and QB replaced the 20 fF that the latch bench used to add, and the margin rose at
+every corner. The stretch PRF of 1.8 is missed at 1.64: against the schematic with its
+estimated wire loads (1.67) the drawn stage lost a little more to the shifters' and
+drivers' own wiring than it saved on the plates. The test-mode p-well row is the
+tightest, 0.39 V against 0.4 V at ff_cold (OUT over VP3 in the walk-down after a reset
+at L3, with the probe). The thin-oxide row is our own: at the fast corners VDD equals
+the device's 1.95 V rating, so it allows no node past a rail at all, and after three
 recorded attempts (`doc/attempts/`) it stays printed as unmet with its best figure.
 The model, sequencer and flow rows have no bench yet. The power-down figure includes
 about 1.3 nA drawn by the simulator's 1 TOhm shunt on every node (run `sim-noshunt` of
 the first cut, `signoff sim` of the powerdown bench at ff_hot with `rshunt` removed
 from a copy of the configuration).
 
-All figures above come from run `ci-closing`: `.ci/run` on a clean clone of the commit
-that carries this README, which ends `SIGNOFF OPEN` with both planted faults caught and
-takes 5.5 to 8 minutes on 8 cores (two runs gave the same figures, the slower one with
-other simulations on the machine). One staircase run at tt takes 32 s of ngspice
-analysis on one core there (the `Total analysis time` line of its `run.log`), and 95 s
-in run `sim-tt` (`make staircase` with the other cores busy), within the 3 minutes
-budgeted.
+All figures above come from run `ci-drawn`: `.ci/run` on a clean clone, with an empty
+HOME, of the commit that drew the stage. It ends `SIGNOFF PASS` on the stage's
+configuration (DRC, LVS and the layout fault caught) and `SIGNOFF OPEN` on the
+ladder's, in 21 minutes on 8 cores, of which the ladder's spec check takes 18. Two of
+its three planted circuit faults are caught. The third, the set PMOS with its width and
+length swapped in the schematic alone, no longer reaches a bench now that the stage is
+simulated from its layout, and stands in `signoff/pending` as a listed miss. One
+staircase run at tt takes 1 min 50 s on one core with the extracted stage (run
+`drawn-sims`), against 32 s on the schematic, within the 3 minutes budgeted: the three
+extracted stages bring about a thousand parasitic capacitors into the matrix.
 
 ### Crossings
 
-Every bench also ran once at eight crossings of the specification's ranges that the
-locked corners leave out, outside CI (run `sweep2`: `signoff sim` of each bench with a
+Before the stage was drawn, every bench ran once at eight crossings of the
+specification's ranges that the locked corners leave out, outside CI, on the
+schematic with estimated wire loads (run `sweep2`: `signoff sim` of each bench with a
 scratch configuration that adds these corners). Every locked row held at each of them,
-so none joined sf_cold in our own configuration.
+so none joined sf_cold in our own configuration. They have not been run again on the
+extracted stage.
 
 | Figure | sf_cold | fs_cold | sf_hot | fs_hot | ff 1.7 V 85 C | ss 1.95 V -40 C | ss_cold, low RC | ff_hot, high RC |
 |---|---|---|---|---|---|---|---|---|
@@ -163,7 +176,7 @@ so none joined sf_cold in our own configuration.
 | Set margin (own) | 5.24 | 5.56 | 5.26 | 3.47 | 4.31 | 5.61 | 6.12 | 4.41 |
 | P-well forward bias, worst bench (own, V) | 0.34 | 0.35 | 0.37 | 0.37 | 0.33 | 0.38 | 0.37 | 0.37 |
 
-Two mismatch runs outside CI went to the corners where the latch races most. At
+Two mismatch runs outside CI, also on the schematic, went to the corners where the latch races most. At
 fs_hot, where the pulse is shortest (29 ns), the set margin of 16 samples lies between
 2.69 and 4.20 (run `mm-fs-hot`). At ff_cold, 16 samples of the start-up bench from
 empty capacitors all settle 7 levels with a top level of 2.867 x VDD, and the p-well
@@ -176,10 +189,14 @@ the runs outside CI live in `build/` and are not kept.
 
 | Run | What was run |
 |---|---|
-| `ci-closing` | `.ci/run` on a clean clone, empty HOME, of the commit that carries this README |
-| `sweep2` | `signoff sim` of every bench once at the five locked corners and the eight crossings, on this design |
-| `mm-fs-hot`, `mm-startup` | `signoff sim` of the latch bench at fs_hot and of the start-up bench at ff_cold, 16 mismatch samples each, on this design |
-| `sim-tt` | `make staircase` on this design |
+| `ci-drawn` | `.ci/run` on a clean clone, empty HOME, of the commit that drew the stage |
+| `drawn-sims` | `signoff sim` of single benches on the extracted stage while it was brought up: staircase at tt and sf_cold, latch at tt and ss_hot (16 mismatch samples each), testmode at tt, startup at ss_cold, powerdown at ff_hot |
+| `fault-trial` | `signoff sim` of the latch bench at the five corners on a scratch copy with a candidate circuit fault patched in |
+| `ci-closing` | `.ci/run` on a clean clone, empty HOME, of the last commit before the stage was drawn (schematic with estimated wire loads) |
+| `sweep2` | `signoff sim` of every bench once at the five locked corners and the eight crossings, on the schematic before the stage was drawn |
+| `mm-fs-hot`, `mm-startup` | `signoff sim` of the latch bench at fs_hot and of the start-up bench at ff_cold, 16 mismatch samples each, on the schematic before the stage was drawn |
+| `sim-drawn-tt` | `make staircase` on the extracted stage (the plot below) |
+| `sim-tt` | `make staircase` on the schematic before the stage was drawn |
 | `sweep1` | as `sweep2`, with the gate driver's long devices still behind their short switches |
 | `run1` | `signoff run` of the same design as `sweep1` from the drawn leaves, stopped once its staircase runs were in |
 | `latch-landed` | `signoff sim` of the latch bench at tt, ff_cold and sf_cold on the previous shifter, whose cascodes drained into Q and QB |
@@ -188,7 +205,7 @@ the runs outside CI live in `build/` and are not kept.
 
 ![Staircase at tt](doc/staircase_tt.png)
 
-The plot is from run `sim-tt` (`make staircase`). OUT climbs 0, 1.80, 3.53, 5.18 V and comes
+The plot is from run `sim-drawn-tt` (`make staircase`, extracted stage). OUT climbs 0, 1.80, 3.54, 5.20 V and comes
 back, and the lower panel shows the flying-capacitor plates riding on each other.
 
 Every row not met, and every part not built, stands in `signoff/pending` with its reason.
