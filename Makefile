@@ -60,7 +60,6 @@ staircase: all
 	-signoff sim $(CONFIG) staircase --corner $(CORNER) --samples 0
 	python3 scripts/plot_staircase.py build/signoff/crest_ladder.sim.staircase/spec/staircase/$(CORNER) doc/staircase_$(CORNER).png
 
-# the level shifter's schematic for the README, exported by xschem and rendered with its text
 figures: doc/level_shifter.png doc/stage_layout.png
 
 # the drawn stage, whole and its device strip, through KLayout's Python module
@@ -70,6 +69,7 @@ doc/stage_layout.png: $(LAYOUT) scripts/plot_layout.py
 	pngquant --force --quality 60-90 --output $@ build/figures/stage_layout.png
 	pngquant --force --quality 60-90 --output doc/stage_strip.png build/figures/stage_strip.png
 
+# the level shifter's schematic for the README, exported by xschem and rendered with its text
 doc/level_shifter.png: xschem/level_shifter.sch
 	mkdir -p build/figures $(HOME)/.xschem
 	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' \

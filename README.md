@@ -62,7 +62,8 @@ their well.
 
 `layout/stage.tcl` draws one stage in Magic (`make layout`): it places the kit's own
 device generators and wires every device by explicit coordinates. The stage is
-286.7 um by 320.0 um, 0.0918 mm2 (`stage.area_um2` of the stage's sign-off), and almost
+286.7 um by 320.0 um, 0.0918 mm2 (`stage.area_um2` of the stage's sign-off in run
+`ci-drawn`), and almost
 all of it is the flying capacitor: 9 by 9 units of 30 um cap_mim_m3_1 above a 40 um
 strip of devices, and an 82nd unit in the strip. The bottom plates abut into one
 metal3 plane (VN), and metal4 bridges join the top plates to a VP bus under the array.
@@ -70,7 +71,7 @@ No deep n-well lies under the capacitor.
 
 ![The device strip](doc/stage_strip.png)
 
-The strip holds, from the left:
+The strip holds, from the left (the well areas are those of the rectangles the script draws):
 
 | Block | Deep n-well | What it holds |
 |---|---|---|
@@ -84,11 +85,12 @@ The strip holds, from the left:
 The switch domain has a deep n-well of its own, 7 um from the driver's, because its
 thick-oxide devices need an n-well that holds no thin-oxide device. Q and QB carry
 5.7 and 5.6 fF of wiring inside the shifter. The gate driver adds Mb1's gate strap to
-Q only (2.35 fF against 0.55 fF on QB), which the latch's set margin absorbs. The
-extraction gives each floating stage 1.06 pF from VN to the substrate (bottom plates
-and their plane), 0.30 pF from VP (the deep n-wells and plate wiring) and 0.05 pF
-from VPU; the estimated wire loads that stood for these are gone, and only the OUT
-route to the pad is still an estimate.
+Q only (2.35 fF against 0.55 fF on QB), which the latch's set margin absorbs (both
+from run `leaf-extract`). The extraction gives each floating stage 1.06 pF from VN to
+the substrate (bottom plates and their plane), 0.30 pF from VP (the deep n-wells and
+plate wiring) and 0.05 pF from VPU (the stage netlist of run `drawn-sims`); the
+estimated wire loads that stood for these are gone, and only the OUT route to the pad
+is still an estimate.
 
 `signoff/crest_ladder_stage.toml` signs the stage off alone: DRC in Magic and KLayout,
 LVS, extraction, and `stage_settling`, one stage lifting the actuator by one VDD and
@@ -161,8 +163,14 @@ Before the stage was drawn, every bench ran once at eight crossings of the
 specification's ranges that the locked corners leave out, outside CI, on the
 schematic with estimated wire loads (run `sweep2`: `signoff sim` of each bench with a
 scratch configuration that adds these corners). Every locked row held at each of them,
-so none joined sf_cold in our own configuration. They have not been run again on the
-extracted stage.
+so none joined sf_cold in our own configuration.
+
+On the extracted stage the racing parts went through the crossings again (run
+`drawn-crossings`). The staircase at fs_cold, fs_hot and sf_hot held every locked row:
+7 levels, top level 2.874 to 2.898 x VDD, PRF 1.57 to 1.69, settling 0.49 us at worst.
+Under 16 mismatch samples at fs_hot every sample settled 7 levels (worst step 4.55%),
+and the set margin lay between 3.58 and 4.83 at fs_hot and between 4.74 and 6.30 at
+fs_cold. The other five crossings of the table were not repeated.
 
 | Figure | sf_cold | fs_cold | sf_hot | fs_hot | ff 1.7 V 85 C | ss 1.95 V -40 C | ss_cold, low RC | ff_hot, high RC |
 |---|---|---|---|---|---|---|---|---|
@@ -193,6 +201,8 @@ the runs outside CI live in `build/` and are not kept.
 |---|---|
 | `ci-drawn` | `.ci/run` on a clean clone, empty HOME, of the commit that drew the stage |
 | `drawn-sims` | `signoff sim` of single benches on the extracted stage while it was brought up: staircase at tt and sf_cold, latch at tt and ss_hot (16 mismatch samples each), testmode at tt, startup at ss_cold, powerdown at ff_hot |
+| `drawn-crossings` | `signoff sim` on the extracted stage with scratch configurations that add fs_cold, fs_hot and sf_hot: the staircase once at each, the staircase with 16 mismatch samples at fs_hot, and the latch bench with 16 mismatch samples at fs_hot and fs_cold |
+| `leaf-extract` | `signoff extract` of the level shifter and of the gate driver alone, each against its own netlist, while they were drawn |
 | `fault-trial` | `signoff sim` of the latch bench at the five corners on a scratch copy with a candidate circuit fault patched in |
 | `ci-closing` | `.ci/run` on a clean clone, empty HOME, of the last commit before the stage was drawn (schematic with estimated wire loads) |
 | `sweep2` | `signoff sim` of every bench once at the five locked corners and the eight crossings, on the schematic before the stage was drawn |
