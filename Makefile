@@ -15,9 +15,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/stage.mag
 
-.PHONY: all setup netlists layout test signoff staircase figures clean
+.PHONY: all setup netlists layout test signoff staircase figures sweep model-check clean
 
-all: setup netlists layout
+all: setup netlists layout build/cosim/startup_seq.vvp
 
 # Python packages the measurement and the plot import, and the folder xschem wants in HOME
 setup: build/.setup
@@ -43,6 +43,12 @@ $(LAYOUT): layout/stage.tcl
 	mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stage.tcl </dev/null >magic.log 2>&1
 	test -s $@ && test -s $(@D)/stage.gds
+
+# the sequencer as ngspice's d_cosim runs it in the start-up bench. The bench's
+# top is compiled first, so that its timescale also covers the sequencer.
+build/cosim/startup_seq.vvp: benches/startup_seq.sv rtl/crest_ladder_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s startup_seq -o $@ $^
 
 # the project's test command: measurement tests, then the whole sign-off
 test: all
@@ -79,3 +85,27 @@ doc/level_shifter.png: xschem/level_shifter.sch
 
 clean:
 	rm -rf build
+
+# the model over codes 1 to 3 and 5 to 80 kHz at the five corners, from block
+# runs of the extracted stage at each corner; RUN names the run in the table
+RUN ?= sweep
+SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+sweep: all
+	signoff sim $(CONFIG) blocks --corner $(SWEEP_CORNERS) --samples 0 -j 3 --out build/sweep/signoff
+	python3 scripts/model_sweep.py build/sweep/signoff/spec/blocks build/sweep/model \
+	  doc/model_sweep.csv build/sweep/model_sweep.png --run $(RUN)
+	pngquant --force --quality 60-90 --output doc/model_sweep.png build/sweep/model_sweep.png
+
+# the model against transistors away from its calibration point, at tt: the
+# model bench runs once through signoff, and its command runs again on the same
+# header and netlist at code 1 and at 80 kHz
+model-check: all
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-check/signoff
+	set -e; base=$(CURDIR)/build/model-check/signoff/spec/model/tt; \
+	for point in code1:--code=1 fast:--frequency=80e3; do \
+	  dir=$(CURDIR)/build/model-check/$${point%%:*}; rm -rf $$dir; mkdir -p $$dir; \
+	  printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $$dir/.spiceinit; \
+	  SIGNOFF_DIR=$$dir SIGNOFF_HEADER=$$base/header.spice SIGNOFF_NETLIST=$$base/cells.spice SIGNOFF_VDD=1.8 \
+	    python3 -m crestmeas.modelbench $${point#*:} > $$dir/figures.txt; \
+	  grep -E '^(model_prf|transistor_prf|prf_error_pct|model_levels|transistor_vtop_ratio) ' $$dir/figures.txt; \
+	done

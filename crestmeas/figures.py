@@ -25,8 +25,7 @@ POWERDOWN_WINDOW = 20e-6
 SER_PINS = ("ser1", "ser2", "ser3")
 PAR_PINS = ("par1", "par2", "par3")
 PHASE_PINS = SER_PINS + PAR_PINS + ("dis",)
-CYCLE_ORDER = ("ser3", "ser2", "ser1", "par1", "par2", "par3")
-CYCLE_TARGETS = (0, 1, 2, 3, 2, 1, 0)
+FULL_CODE = 3
 MEASURED_CYCLE = 2
 CAPACITOR_PLATES = {"c2": ("xdut.vp2", "xdut.vn2"), "c3": ("xdut.vp3", "xdut.vn3")}
 CHARGE_STEPS = {"ser2": ("c3",), "ser1": ("c2", "c3")}
@@ -117,42 +116,56 @@ def slot_ends(edges, followings, falling, time):
     return ends
 
 
-class Staircase:
-    """The six steps of one cycle with their slots and settled levels."""
+def cycle_order(code):
+    """Asserting edges of one cycle of an amplitude code: up from link 3, down to it."""
+    if code not in (1, 2, 3):
+        raise MeasureError(f"amplitude code {code} is not 1, 2 or 3")
+    return tuple(f"ser{3 - k}" for k in range(code)) + tuple(f"par{4 - code + k}" for k in range(code))
 
-    def __init__(self, waves, vdd, cycle=MEASURED_CYCLE):
+
+def cycle_targets(code):
+    return tuple(range(code + 1)) + tuple(range(code - 1, -1, -1))
+
+
+class Staircase:
+    """The steps of one cycle with their slots and settled levels."""
+
+    def __init__(self, waves, vdd, cycle=MEASURED_CYCLE, code=FULL_CODE):
         self.waves = waves
         self.vdd = vdd
+        self.code = code
+        self.order = cycle_order(code)
+        self.targets = cycle_targets(code)
         time, out = waves.time, waves["out"]
 
         asserting = phase_edges(waves, SER_PINS + PAR_PINS, vdd / 2, rising=True)
-        first = next((i for i, (_, pin) in enumerate(asserting) if pin == CYCLE_ORDER[0]), None)
+        first = next((i for i, (_, pin) in enumerate(asserting) if pin == self.order[0]), None)
         if first is None:
             raise MeasureError("no rising edge of ser3 found, so no staircase cycle starts")
         self.skipped = first
         sequence = asserting[first:]
         for index, (t, pin) in enumerate(sequence):
-            expected = CYCLE_ORDER[index % len(CYCLE_ORDER)]
+            expected = self.order[index % len(self.order)]
             if pin != expected:
                 raise MeasureError(
                     f"asserting edge {index + 1} of the cycles is {pin} rising at "
                     f"{t * 1e6:.4f} us, expected {expected}"
                 )
-        whole = len(sequence) // len(CYCLE_ORDER)
+        whole = len(sequence) // len(self.order)
         if whole < cycle + 1:
             raise MeasureError(f"run holds {whole} whole staircase cycles, needs {cycle + 1}")
         self.cycles = whole
 
         falling = np.array([t for t, _ in phase_edges(waves, PHASE_PINS, vdd / 2, rising=False)])
-        start = cycle * len(CYCLE_ORDER)
+        start = cycle * len(self.order)
 
         # slots of the previous step and the six steps
-        self.edges = sequence[start - 1:start + len(CYCLE_ORDER)]
-        followings = [t for t, _ in sequence[start:start + len(CYCLE_ORDER) + 1]]
+        self.edges = sequence[start - 1:start + len(self.order)]
+        followings = [t for t, _ in sequence[start:start + len(self.order) + 1]]
         self.slot_ends = slot_ends(self.edges, followings, falling, time)
 
         self.levels = [self.settled(out, end) for end in self.slot_ends]
-        self.period = sequence[start][0] - sequence[start - len(CYCLE_ORDER)][0]
+        self.period = sequence[start][0] - sequence[start - len(self.order)][0]
         self.cycle_start = sequence[start][0]
 
     def settled(self, values, slot_end):
@@ -198,14 +211,14 @@ def report_levels(report, stair):
     vdd = stair.vdd
     hits = sum(
         abs(level - target * vdd) <= LEVEL_TOLERANCE * vdd
-        for level, target in zip(stair.levels, CYCLE_TARGETS)
+        for level, target in zip(stair.levels, stair.targets)
     )
     steps = stair.steps()
     mean_step = np.mean(steps)
     if mean_step <= 0:
         raise MeasureError("mean step of the measured cycle is zero")
     report.figure("levels", int(hits))
-    report.figure("vtop_ratio", stair.levels[3] / vdd)
+    report.figure("vtop_ratio", stair.levels[stair.code] / vdd)
     report.figure("step_dev_pct", 100 * max(abs(s - mean_step) for s in steps) / mean_step)
     if stair.skipped:
         report.note(f"{stair.skipped} asserting edges before the first ser3 rise were skipped")
@@ -225,8 +238,10 @@ def report_charge(report, stair):
             before = stair.settled(across, stair.slot_ends[step - 1])
             after = stair.settled(across, stair.slot_ends[step])
             losses[name].append(FLYING_CAPACITANCE * (before - after))
+    # a capacitor that no series entry of the code lifts has no figure
     for name, values in losses.items():
-        report.figure(f"charge_lost_{name}_pc", max(values) * 1e12)
+        if values:
+            report.figure(f"charge_lost_{name}_pc", max(values) * 1e12)
 
 
 # latch margins
@@ -318,10 +333,10 @@ def report_well_bias(report, waves, wells):
 
 # benches
 
-def measure_staircase(waves, deck_path):
+def measure_staircase(waves, deck_path, code=FULL_CODE):
     report = Report()
     vdd = supply_voltage(waves)
-    stair = Staircase(waves, vdd)
+    stair = Staircase(waves, vdd, code=code)
     steps = report_levels(report, stair)
 
     settle = stair.settle_times()
@@ -334,7 +349,7 @@ def measure_staircase(waves, deck_path):
             "(check the sign of i(vvdd))"
         )
     report.figure("p_supply_uw", power * 1e6)
-    report.figure("prf", LOAD_CAPACITANCE * stair.levels[3] ** 2 / stair.period / power)
+    report.figure("prf", LOAD_CAPACITANCE * stair.levels[stair.code] ** 2 / stair.period / power)
 
     report_device_voltage(report, waves, vdd, deck_path)
 

@@ -54,9 +54,12 @@ are V1 to V4 below, and C1 to C6 are the cases that started the work.
    * - R4
      - A reset or ``enable`` drop at L3 crowbars VDD into the discharge pair.
      - Serious
-     - Not built yet in logic. The test-mode bench drives the ordered walk-down after a
-       reset during the L3 hold, with every phase and DIS low at the reset.
-     - testmode ``vdev_ratio``; the sequencer bench (pending)
+     - The sequencer resets every phase, DIS and PD low, and then runs the ordered
+       walk-down, the same one as on enable low, sleep, wake and test-mode exit. The
+       test-mode bench drives that walk after a reset during the L3 hold.
+     - testmode ``vdev_ratio``; the sequencer bench (walk-down from every level and on
+       every mode change, the model's hazard count); the start-up bench through the
+       sequencer
    * - R5
      - Charge left on a cascode source flips a lifted weak latch.
      - Serious
@@ -95,8 +98,9 @@ are V1 to V4 below, and C1 to C6 are the cases that started the work.
    * - R10
      - A missed PAR3 pulse before DIS crowbars VDD.
      - Minor
-     - Sequencer rule, not built yet. The benches repeat PAR3 before DIS and before PD.
-     - sequencer bench (pending)
+     - The sequencer's walk raises a PAR3 edge before every DIS rise and before PD,
+       dropping PAR3 for a dead time where it is already high.
+     - sequencer bench (``failures``)
    * - R11
      - VBN takes about 4 us to recover from power-down.
      - Minor
@@ -134,9 +138,10 @@ are V1 to V4 below, and C1 to C6 are the cases that started the work.
    * - R17
      - The sequencer's dead and hold times were never simulated against the shifter.
      - Minor
-     - Not built yet; the start-up bench will be driven by the sequencer through
-       ``d_cosim``.
-     - startup (pending)
+     - The start-up bench runs the sequencer itself inside ngspice through ``d_cosim``
+       (Icarus), from empty capacitors at every corner, so its dead time (one 12 MHz
+       tick, 83 ns), hold time and start-up interval meet the extracted stage.
+     - ``startup`` and ``startup_device_voltage``
    * - S1
      - A step up pulls the parallel stages below VSS, which can flip stage 3's latch
        while its pulse is still on, and forward-biases junctions.
@@ -220,8 +225,11 @@ are V1 to V4 below, and C1 to C6 are the cases that started the work.
        and the pulse cut short, so a link can miss its set.
      - Minor
      - The first step after PD falls, and after start-up, waits at least 10 us (R11).
-       This is a sequencer rule, and the start-up bench keeps it.
-     - ``startup``; sequencer bench (pending)
+       The sequencer keeps it from ``CLOCK_HZ``. Its refresh walk on wake fires while
+       VBN recovers, so those PAR pulses may not land; that is harmless because the
+       sleep walk left every link parallel, and no SER edge comes before the 10 us.
+     - ``startup`` through the sequencer; sequencer bench (start-up interval after
+       reset and wake)
    * - V2
      - The always-on long devices of the gate driver kept their channels charged to
        the rail and shared that charge into the delay node whenever the short switch

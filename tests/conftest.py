@@ -210,11 +210,12 @@ def staircase(levels=DEFAULT_LEVELS, taus=None, periods=DEFAULT_PERIODS, current
     starts = [1e-6]
     for period in periods[: cycles - 1]:
         starts.append(starts[-1] + period)
+    steps = len(order)
     step_times = []
     for cycle in range(cycles):
         period = periods[cycle]
         for index, pin in enumerate(order):
-            time = starts[cycle] + index * period / 6
+            time = starts[cycle] + index * period / steps
             plan.step(pin, time, levels[cycle][index], taus[cycle][index])
             step_times.append(time)
     stop = starts[-1] + periods[cycles - 1] + 0.5e-6
@@ -245,17 +246,17 @@ def staircase(levels=DEFAULT_LEVELS, taus=None, periods=DEFAULT_PERIODS, current
 
     # answers of the last cycle
     last = cycles - 1
-    edges = [step_times[6 * last + index] for index in range(6)]
+    edges = [step_times[steps * last + index] for index in range(steps)]
     ends = [edge - DEAD_TIME for edge in edges] + [stop]
     measured = [dense_mean(plan.out, end - 100e-9, end) for end in ends]
     settle = []
-    for index in range(6):
+    for index in range(steps):
         band = 0.01 * abs(measured[index + 1] - measured[index])
         t = np.linspace(edges[index], ends[index + 1], 200001)
         outside = np.nonzero(np.abs(plan.out(t) - measured[index + 1]) > band)[0]
         settle.append(t[outside[-1]] - edges[index] if len(outside) else 0.0)
     period = starts[last] - starts[last - 1]
-    power = VDD * (currents[last] * period + 6 * PULSE_CHARGE) / period
+    power = VDD * (currents[last] * period + steps * PULSE_CHARGE) / period
     answers = types.SimpleNamespace(
         levels=measured, settle=settle, period=period, power=power, edges=edges, ends=ends,
         plan=plan,

@@ -28,8 +28,10 @@ Each stage is one `stage` subcircuit: a `switch_cell` (flying capacitor, MS, MN,
 gate latch in the domain above), a pulsed cascode `level_shifter` and a break-before-make
 `gate_driver`. The five leaf cells are drawn in xschem, which netlists them into `build/`,
 and `stage` and the top level `crest_ladder` are SPICE above them. The stage is drawn in
-Magic, and every bench simulates its extraction three times. The sequencer and the
-real-number model are not built yet; `signoff/pending` lists them.
+Magic, and every bench simulates its extraction three times. A synthesisable
+SystemVerilog sequencer makes the phases, and a real-number SystemVerilog model of the
+ladder, calibrated on block runs of the extracted stage, sweeps codes and frequencies
+that the transistor benches do not. `doc/datasheet.rst` is written for the integrator.
 
 ## The level shifter
 
@@ -96,6 +98,151 @@ is still an estimate.
 LVS, extraction, and `stage_settling`, one stage lifting the actuator by one VDD and
 lowering it (bench `step`). A planted layout fault, one via of MS's drain straps left
 off, is caught by LVS.
+
+## The real-number model
+
+`model/crest_ladder_model.sv` is a real-number SystemVerilog model of the ladder. Each
+stage is its flying capacitor, joined to the stage above through the on-resistance of
+MS (series) or of MN and MP (parallel), and every floating node carries its parasitic
+capacitance to ground. On each phase edge the model rebuilds that RC network and
+integrates it with backward Euler steps that start at 20 ps and grow as it settles, so
+charge is conserved exactly and the energy drawn from VDD is VDD times the charge that
+leaves it. Each SER or PAR edge adds the energy of one shifter pulse and the driver
+behind it, a standing current adds the reference and the ground-side logic, and each
+floating domain draws its own leakage from its capacitor, which is the droop of a held
+level. A probe (10 MOhm with 10 pF) can be put on OUT for the test mode. It also counts
+hazards, the switch states that must never occur: SER and PAR of one link high
+together, DIS on while OUT is lifted, and a link that changes while a lower link is in
+series.
+
+Its parameters come from the bench `blocks` (`benches/blocks.sp`), three instances of
+the extracted stage with the discharge pair and the bias mirror, at the corner in
+question:
+
+| Figure | What the run does | tt |
+|---|---|---|
+| `r_ms_kohm`, `r_mn_kohm`, `r_mp_kohm` | 50 uA forced through the switches that are on, parallel and then series, with a 10 pF upper domain | 0.49, 1.31, 0.92 kOhm |
+| `r_dis_kohm` | 50 uA into the discharge pair's OUT, DIS high | 0.80 kOhm |
+| `c_vn_pf`, `c_vp_pf`, `c_vnu_pf`, `c_vpu_pf` | the four plates lifted together by one VDD, so only their parasitics draw charge | 1.06, 0.31, 0.002, 0.05 pF |
+| `c_dis_pf` | the discharge pair's OUT lifted by one VDD | 0.05 pF |
+| `c_fly_pf` | VP and VPU stepped down by 0.2 V with VN held | 157 pF |
+| `edge_energy_pj` | one SER and one PAR edge from VDD and from the domain, less the lifted charge of VNU, per edge | 2.31 pJ |
+| `i_domain_na`, `stage_static_na`, `reference_na` | standing currents of a lifted domain, of one stage's ground side and of the reference | 2.2, 0.13, 93 nA |
+
+The bench `model` (`python3 -m crestmeas.modelbench`, a command bench) runs the block
+deck through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, builds the model's parameters from
+it, runs the model's staircase in Icarus (`model/staircase_tb.sv`, code 3, 5 pF and 1 kOhm,
+50 kHz, the third cycle) and then its own transistor staircase, the staircase bench's
+deck on the same netlist, and prints `prf_error_pct`. The model agrees with the
+transistors within 1.8% at every corner (run `model-sims`):
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| PRF, model | 1.662 | 1.652 | 1.685 | 1.615 | 1.597 | 1.615 |
+| PRF, extracted stage | 1.644 | 1.682 | 1.658 | 1.588 | 1.571 | 1.605 |
+| Error (%) | 1.14 | 1.76 | 1.63 | 1.68 | 1.67 | 0.60 |
+
+The model also splits the energy of one cycle by where it goes. At tt it draws 81.3 pJ
+a cycle (4.06 uW at 50 kHz, against 4.11 uW on the transistors):
+
+| Term | pJ per cycle | What it is |
+|---|---|---|
+| Load | 16.8 | dissipated in the actuator's 1 kOhm |
+| Switches | 30.5 | dissipated in the link switches, the refill of the flying capacitors included |
+| Parasitics | 16.7 | the floating nodes' parasitics, charged on each lift and dumped on the way down |
+| Shifters and drivers | 13.9 | six edges of 2.31 pJ |
+| Bias | 3.4 | the reference and the ground-side logic, 93 nA from VDD |
+
+Load and switches together, 47.3 pJ, are the ideal staircase loss C Vtop VDD (46.8 pJ),
+so with the top level at 2.89 VDD an ideal ladder would reach a PRF of 2.89. The
+parasitics, the shifters with their drivers, and the bias add 0.84, 0.69 and 0.17 uW,
+which brings it to 1.66. The shifter pulses are the lever left: at 2.3 pJ an edge,
+shifter and driver together cost twice the plan's 1.2 pJ, because the pulses are 40 to
+80 ns long to give the floating latch its set margin.
+
+![PRF of the model against frequency](doc/model_sweep.png)
+
+`make sweep` runs the blocks bench at the five corners of the specification and then the
+model at codes 1 to 3 and 5 to 80 kHz, and writes `doc/model_sweep.csv` and the plot above
+(run `sweep-model`). Every one of the 135 points reached all its levels with no hazard.
+At low frequency the standing 93 nA of the reference takes over, and at code 1 the
+ideal PRF is 1, since a single step is hard charging.
+
+Away from its calibration point the model was checked against the transistors at tt
+with `make model-check`, which runs the model bench and then its command again on the
+same netlist with another code or frequency (run `model-check`). At code 1 and 50 kHz
+the model gives a PRF of 0.635 against 0.648 (1.97%), and at code 3 and 80 kHz 1.685
+against 1.667 (1.09%).
+
+We tried spicelib 1.6.4 in place of the hand-written raw-file reader in `crestmeas`.
+Told the dialect, it passed the reader's tests on truncated, garbled and missing input
+(the check that the time axis rises is ours either way), but on one 87 MB staircase
+file of the model bench (1323 vectors, 8199 points) its process grew past 22 GB and
+the kernel killed it, where the hand-written reader takes 0.4 s and 210 MB. It also
+killed two of the model bench's corners running beside it. The hand-written reader
+stays.
+
+## The sequencer
+
+`rtl/crest_ladder_seq.sv` makes the ladder's phases from the microcontroller's clock. It
+steps the links through the staircase of the amplitude code one step slot at a time,
+and before each phase rises it drops the opposite phase of that link and waits the dead
+time. `CLOCK_HZ` sets the hold time (1 us), the start-up interval (10 us, rounded up)
+and the test-mode dwell clamp (20 us, rounded down).
+
+| Port | Width | Function |
+|---|---|---|
+| `clk`, `rst_n` | 1 | Clock, and a reset that asserts at once and releases on the clock |
+| `enable` | 1 | Low walks the ladder down to L0 and parks it with DIS on |
+| `sleep` | 1 | High walks down and then raises PD; falling wakes with the start-up interval |
+| `amplitude` | 2 | Code 1 to 3, the highest level of the staircase; 0 parks at L0 |
+| `step_ticks` | 8 | Clock ticks per step slot (40 at 12 MHz gives 50 kHz at code 3) |
+| `dead_ticks` | 4 | Gap between a phase falling and the next rising, at least 1 |
+| `test_mode`, `test_level`, `dwell_ticks` | 1, 2, 16 | Climb to the test level, hold it for the dwell (clamped), come back down |
+| `ser`, `par` | 3, 3 | Link phases; bit k is link k |
+| `dis`, `pd` | 1, 1 | Discharge switch, and power-down of the bias mirror |
+| `level` | 2 | The level the phases command |
+
+`enable`, `sleep` and `test_mode` pass through two-flop synchronisers, and the reset
+release is synchronised, so each takes two clocks. The settings buses are sampled only
+at L0 and must be stable there. Reset leaves every output low. Reset, enable low, sleep,
+wake and test-mode exit all run the same ordered walk-down (every SER and DIS off, PAR1,
+one step, PAR2, one step, PAR3, the hold time, DIS), and a PAR that is already high is
+dropped for the dead time and raised again so that it fires. After reset and on wake,
+DIS stays on with every link parallel for the start-up interval before the first SER3.
+On wake the walk's PAR pulses fire while the bias line is still recovering, which is
+harmless because the sleep walk left every link parallel; the first SER3 comes 10 us
+later, after the 4 us that VBN needs. In test mode the ladder comes down from the held
+level in the cycle's own order, so the dwell is exactly `dwell_ticks`.
+
+The bench `sequencer` (`benches/sequencer.sh`) runs a self-checking testbench
+(`benches/sequencer_tb.sv`) around the sequencer and the real-number model in Icarus at
+12 MHz and at 4 MHz, and the reset test (`benches/sequencer_reset_tb.sv`). The testbench
+logs every output edge and checks non-overlap and the dead time, the order of the
+asserting edges, that a link changes only while every lower link is parallel, DIS
+against SER and the hold time, every code reaching its level in the model (which also
+counts its hazards), code changes taking effect at the next L0, the dwell and its
+clamp, the walk-down from every level and on every mode change, and the start-up
+interval after reset and wake. It also runs a dead time of 0 (taken as 1), a long dead
+time, and a mode change inside a dead gap, and counts a scenario that never occurred as
+a failure. It prints `failures` (0 at both rates), and the reset test, which holds
+`rst_n` low with every input driven and checks the ten output bits before the first
+clock, after four clocks in reset and after release, prints `unknown_outputs` (0). A
+planted logic fault, `tests/faults/dead_time_dropped.patch`, raises SER2 and SER1 on
+the tick their PAR falls, and the bench counts 494 failures. Yosys (`read_slang`) makes
+542 cells of it, 70 of them flip-flops, with no latch.
+
+`flow/run.sh` (bench `flow`) takes the sequencer through the stock OpenROAD flow on
+sky130hd to a routed GDS, built with `CLOCK_HZ` at 50 MHz, the fastest clock we
+support, which gives the longest counters. The SDC constrains `clk` at 20 ns with a
+fifth of the period on the settings and a 5% derate early and late, and the flow
+repairs at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners. The script
+then times the routed design once with each corner's Liberty alone, with the routed
+parasitics and the same derate, and prints `route_violations` (detailed-route DRC and
+antenna violations), `setup_slack_ns` and `hold_slack_ns`, the worst over both
+corners. The die is 130 um square with 637 cells at 51% of the core; the route is clean,
+setup slack is 7.92 ns (slow corner) and hold slack 0.148 ns (fast corner, the removal
+check of the synchronised reset), in about 8 minutes on 2 cores (run `flow-trial`).
 
 ## Results
 
@@ -225,7 +372,7 @@ Every row not met, and every part not built, stands in `signoff/pending` with it
 ## Using it
 
 The first two commands do their own set-up (Python packages, xschem's folder) on a fresh
-machine of this kind, which already carries ngspice, xschem, Magic, KLayout, the SKY130
+machine of this kind, which already carries ngspice, xschem, Magic, KLayout, Icarus, OpenROAD with its flow scripts, the SKY130
 kit and `signoff`.
 
 | Command | What it does |
@@ -234,6 +381,8 @@ kit and `signoff`.
 | `make layout` | Draws the stage in Magic into `build/layout/` (`stage.mag` with the generated device cells, and `stage.gds`) |
 | `make test` | The project's test command: the measurement tests (pytest), then `signoff run` whole on `signoff/crest_ladder_stage.toml` and on `signoff/crest_ladder.toml` |
 | `make figures` | Exports the level shifter's schematic to `doc/level_shifter.png` and renders the layout to `doc/stage_layout.png` and `doc/stage_strip.png` (needs Debian's `librsvg2-bin` and `pngquant`) |
+| `make sweep` | Runs the blocks bench at the five corners and the model over codes 1 to 3 and 5 to 80 kHz, and writes `doc/model_sweep.csv` and `doc/model_sweep.png` (set `RUN=name` to name the run in the table; needs `pngquant`) |
+| `make model-check` | Runs the model bench at tt and then the model against the transistors at code 1 and at 80 kHz, and prints their PRF errors |
 
 The project needs the sign-off tool `signoff`, installed on this machine. Only a run whose
 last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing is
@@ -244,16 +393,20 @@ on the pending list.
 | Path | Contents |
 |---|---|
 | `xschem/` | The five leaf schematics, drawn in xschem, with the reason for each size beside the device |
+| `rtl/` | The sequencer, `crest_ladder_seq` |
+| `model/` | The real-number model of the ladder and its staircase testbench |
+| `flow/` | The OpenROAD flow configuration, constraints and script of the sequencer |
 | `circuit/` | `stage`, the top level `crest_ladder` and the estimated wire load of the OUT route |
 | `layout/` | The Magic script that draws the stage |
-| `benches/` | The ngspice testbenches: staircase, startup, testmode, powerdown, latch, and step for the stage alone |
-| `crestmeas/` | The measurement that turns a run's waveforms into figures |
+| `benches/` | The ngspice testbenches (staircase, startup through the sequencer, testmode, powerdown, latch, blocks, and step for the stage alone), the sequencer's testbenches and the start-up bench's cosimulation top |
+| `crestmeas/` | The measurement that turns a run's waveforms into figures, and the model bench |
 | `signoff/` | The sign-off configurations of the ladder and of the drawn stage, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement, their inputs (`tests/cases/`) and planted faults |
-| `scripts/` | The staircase plot and the layout rendering |
-| `doc/` | Design review, design failures, plots |
+| `scripts/` | The staircase plot, the layout rendering and the model sweep |
+| `doc/` | Datasheet, design review, design failures, the model sweep's table and plots |
 
 ## Documents
 
+- `doc/datasheet.rst`: pins, operating conditions, electrical characteristics, phase timing, the sequencer and the tester procedure.
 - `doc/design_review.rst`: the failing cases found in the plan and in later changes, and how the design answers them.
 - `doc/failures.rst`: the design failures met so far, with cause and fix.
