@@ -50,11 +50,16 @@ build/cosim/startup_seq.vvp: benches/startup_seq.sv rtl/crest_ladder_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s startup_seq -o $@ $^
 
-# the project's test command: measurement tests, then the whole sign-off
+# the project's test command: measurement tests, then the whole sign-off. The
+# stage's sign-off runs beside the ladder's, which keeps every core busy, and its
+# log is printed first once both have ended.
 test: all
 	python3 -m pytest -q tests
-	signoff run $(STAGE_CONFIG)
-	signoff run $(CONFIG)
+	signoff run $(STAGE_CONFIG) > build/stage_signoff.log 2>&1 & stage=$$!; \
+	signoff run $(CONFIG) > build/ladder_signoff.log 2>&1; ladder=$$?; \
+	wait $$stage; stage=$$?; \
+	cat build/stage_signoff.log build/ladder_signoff.log; \
+	test $$stage -eq 0 && test $$ladder -eq 0
 
 signoff: all
 	signoff run $(STAGE_CONFIG)

@@ -39,8 +39,10 @@ module crest_ladder_model #(
   localparam int VN2 = 0, VP2 = 1, VN3 = 2, VP3 = 3, OUT = 4, LOAD = 5, NODES = 6;
   localparam int SUPPLY = -1, GROUND = -2;
   localparam real DT_FIRST = 0.02;     // ns, first step after an event
-  localparam real DT_LAST = 200.0;     // ns, settled steps
-  localparam real REFRESH = 200.0;     // ns between updates with no event
+  localparam real DT_LAST = 1000.0;    // ns, settled steps
+  localparam real SETTLING = 2000.0;   // ns after an event with frequent updates
+  localparam real REFRESH_FAST = 200.0; // ns between updates while it settles
+  localparam real REFRESH_SLOW = 1000.0;
 
   real v[NODES];
   real v_out;
@@ -188,7 +190,7 @@ module crest_ladder_model #(
   task automatic advance();
     real now = $realtime;
     while (t_last < now) begin
-      real dt = (t_last - t_event) / 4.0;
+      real dt = (t_last - t_event) / 2.0;
       if (dt < DT_FIRST) dt = DT_FIRST;
       if (dt > DT_LAST) dt = DT_LAST;
       if (t_last + dt > now) dt = now - t_last;
@@ -247,6 +249,11 @@ module crest_ladder_model #(
     t_event = $realtime;
   end
 
-  always #(REFRESH) advance();
+  // OUT is read from outside between events, so it is brought up to date often
+  // while the network settles and seldom once only leakage moves it
+  always begin
+    #($realtime - t_event < SETTLING ? REFRESH_FAST : REFRESH_SLOW);
+    advance();
+  end
 
 endmodule

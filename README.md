@@ -232,6 +232,19 @@ planted logic fault, `tests/faults/dead_time_dropped.patch`, raises SER2 and SER
 the tick their PAR falls, and the bench counts 494 failures. Yosys (`read_slang`) makes
 542 cells of it, 70 of them flip-flops, with no latch.
 
+The start-up bench (`benches/startup.sp`) runs the sequencer itself inside ngspice
+through XSPICE `d_cosim` with Icarus: `benches/startup_seq.sv` ties its settings (code 3,
+40 ticks a step, a dead time of one tick) and takes a 12 MHz `d_osc` clock and a reset
+through an `adc_bridge`, which is released when the 10 us supply ramp ends. Its eight
+phase outputs reach the ladder through a `dac_bridge` at the corner's VDD with 2 ns
+edges and the fixture's 1 kOhm, so the walk-down after reset (PAR1 at 10.3 us, PAR2
+and PAR3 one step apart), the hold, the 10 us start-up interval and three cycles all
+meet the extracted stage from empty capacitors. `make` compiles the top with Icarus 13,
+whose runtime ngspice's `d_cosim` carries; a `.vvp` from Debian's Icarus 12 stops the run.
+Because ngspice lowers `trtol` to 1 once a deck holds an XSPICE device, the deck sets it
+back to 7, the value of every other bench; at tt a run at 1 gave the same figures to
+four digits (run `cosim-startup`).
+
 `flow/run.sh` (bench `flow`) takes the sequencer through the stock OpenROAD flow on
 sky130hd to a routed GDS, built with `CLOCK_HZ` at 50 MHz, the fastest clock we
 support, which gives the longest counters. The SDC constrains `clk` at 20 ns with a
@@ -346,6 +359,13 @@ the runs outside CI live in `build/` and are not kept.
 
 | Run | What was run |
 |---|---|
+| `ci-model` | `.ci/run` on a clean clone, empty HOME, of the commit that brought in the model, the sequencer, its flow and the start-up bench through the sequencer |
+| `model-sims` | `signoff sim` of the model bench at the six corners and of the blocks bench at the five locked ones, on the extracted stage, while the model was brought up |
+| `sweep-model` | `make sweep`: the blocks bench at the five corners, then the model at 135 points; its script ran a second time on the same block runs after a path fix |
+| `model-check` | `make model-check` at tt: the model bench, then its command at code 1 and at 80 kHz on the same netlist |
+| `seq-bench` | `benches/sequencer.sh` by hand at both clock rates, with the reset test, and on a copy with the dead-time fault patched in; `signoff sim` of the sequencer bench |
+| `flow-trial` | `flow/run.sh` by hand, three times in fresh folders on the final files |
+| `cosim-startup` | `signoff sim` of the start-up bench through the sequencer at the six corners, and at tt with `--schematic` |
 | `ci-drawn` | `.ci/run` on a clean clone, empty HOME, of the commit that drew the stage |
 | `drawn-sims` | `signoff sim` of single benches on the extracted stage while it was brought up: staircase at tt and sf_cold, latch at tt and ss_hot (16 mismatch samples each), testmode at tt, startup at ss_cold, powerdown at ff_hot |
 | `drawn-crossings` | `signoff sim` on the extracted stage with scratch configurations that add fs_cold, fs_hot and sf_hot: the staircase once at each, the staircase with 16 mismatch samples at fs_hot, and the latch bench with 16 mismatch samples at fs_hot and fs_cold |
@@ -379,7 +399,7 @@ kit and `signoff`.
 |---|---|
 | `make staircase` | Netlists the leaves from their schematics, draws the stage, runs the staircase at the typical corner, prints its figures and writes `doc/staircase_tt.png` (set `CORNER=ss_cold` for another corner) |
 | `make layout` | Draws the stage in Magic into `build/layout/` (`stage.mag` with the generated device cells, and `stage.gds`) |
-| `make test` | The project's test command: the measurement tests (pytest), then `signoff run` whole on `signoff/crest_ladder_stage.toml` and on `signoff/crest_ladder.toml` |
+| `make test` | The project's test command: the measurement and model tests (pytest), then `signoff run` whole on `signoff/crest_ladder_stage.toml` and on `signoff/crest_ladder.toml`, side by side, with their logs printed in that order once both end |
 | `make figures` | Exports the level shifter's schematic to `doc/level_shifter.png` and renders the layout to `doc/stage_layout.png` and `doc/stage_strip.png` (needs Debian's `librsvg2-bin` and `pngquant`) |
 | `make sweep` | Runs the blocks bench at the five corners and the model over codes 1 to 3 and 5 to 80 kHz, and writes `doc/model_sweep.csv` and `doc/model_sweep.png` (set `RUN=name` to name the run in the table; needs `pngquant`) |
 | `make model-check` | Runs the model bench at tt and then the model against the transistors at code 1 and at 80 kHz, and prints their PRF errors |
