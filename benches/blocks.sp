@@ -29,29 +29,30 @@ Vdisa disa 0 {vdd}
 Xda outa disa vdd 0 discharge_switch
 Ida 0 outa pwl(0 0 0.6u 0 {0.6u+edge} {itest} 1.6u {itest} {1.6u+edge} 0)
 
-* Stage B: its four plates lifted together by one VDD at 1 us, so only their
-* parasitics draw charge; then VP and VPU alone step down by dv at 3 us,
+* Stage B: its four plates lifted together by one VDD at 1.5 us, once the
+* domains have settled from their start values (about 1 us at ss_cold), so only
+* their parasitics draw charge; then VP and VPU alone step down by dv at 3 us,
 * which charges the flying capacitor
 Vserb serb_src 0 0
 Vparb parb_src 0 pwl(0 0 0.2u 0 {0.2u+edge} {vdd})
 Rserb serb_src serb 1k
 Rparb parb_src parb 1k
-Vnb vnb 0 pwl(0 0 1u 0 {1u+tlift} {vdd})
-Vnub vnub 0 pwl(0 0 1u 0 {1u+tlift} {vdd})
-Vpb vpb 0 pwl(0 {vdd} 1u {vdd} {1u+tlift} {2*vdd} 3u {2*vdd} {3u+tlift} {2*vdd-dv})
-Vpub vpub 0 pwl(0 {vdd} 1u {vdd} {1u+tlift} {2*vdd} 3u {2*vdd} {3u+tlift} {2*vdd-dv})
+Vnb vnb 0 pwl(0 0 1.5u 0 {1.5u+tlift} {vdd})
+Vnub vnub 0 pwl(0 0 1.5u 0 {1.5u+tlift} {vdd})
+Vpb vpb 0 pwl(0 {vdd} 1.5u {vdd} {1.5u+tlift} {2*vdd} 3u {2*vdd} {3u+tlift} {2*vdd-dv})
+Vpub vpub 0 pwl(0 {vdd} 1.5u {vdd} {1.5u+tlift} {2*vdd} 3u {2*vdd} {3u+tlift} {2*vdd-dv})
 Xb vnb vpb vnub vpub vdd serb parb vbn vddb 0 stage
 Vddb vdd vddb 0
 
-* the discharge pair, off, with its OUT lifted by one VDD at 1 us
+* the discharge pair, off, with its OUT lifted by one VDD at 1.5 us
 Vdisb disb 0 0
-Vob outb 0 pwl(0 0 1u 0 {1u+tlift} {vdd})
+Vob outb 0 pwl(0 0 1.5u 0 {1.5u+tlift} {vdd})
 Xdb outb disb vdd 0 discharge_switch
 
-* Stage C: one SER edge at 1 us and one PAR edge at 2.5 us, its domain on the
+* Stage C: one SER edge at 2 us and one PAR edge at 3 us, its domain on the
 * supply through an ammeter and its upper domain a 10 pF capacitor
-Vserc serc_src 0 pwl(0 0 1u 0 {1u+edge} {vdd} {2.5u-gap} {vdd} {2.5u-gap+edge} 0)
-Vparc parc_src 0 pwl(0 0 0.2u 0 {0.2u+edge} {vdd} {1u-gap} {vdd} {1u-gap+edge} 0 2.5u 0 {2.5u+edge} {vdd})
+Vserc serc_src 0 pwl(0 0 2u 0 {2u+edge} {vdd} {3u-gap} {vdd} {3u-gap+edge} 0)
+Vparc parc_src 0 pwl(0 0 0.2u 0 {0.2u+edge} {vdd} {2u-gap} {vdd} {2u-gap+edge} 0 3u 0 {3u+edge} {vdd})
 Rserc serc_src serc 1k
 Rparc parc_src parc 1k
 Xc 0 vpc vnuc vpuc vdd serc parc vbn vddc 0 stage
@@ -78,14 +79,14 @@ Vddc vdd vddc 0
 .meas tran r_dis_kohm param='(dis_test-dis_idle)/itest/1k'
 
 * parasitic charge of one lift, less the sources' standing current
-.meas tran qn_lift integ i(vnb) from=0.9u to=1.9u
-.meas tran qnu_lift integ i(vnub) from=0.9u to=1.9u
-.meas tran qp_lift integ i(vpb) from=0.9u to=1.9u
-.meas tran qpu_lift integ i(vpub) from=0.9u to=1.9u
-.meas tran qo_lift integ i(vob) from=0.9u to=1.9u
-.meas tran ip_lifted avg i(vpb) from=2u to=2.9u
-.meas tran ipu_lifted avg i(vpub) from=2u to=2.9u
-.meas tran in_lifted avg i(vnb) from=2u to=2.9u
+.meas tran qn_lift integ i(vnb) from=1.4u to=2.4u
+.meas tran qnu_lift integ i(vnub) from=1.4u to=2.4u
+.meas tran qp_lift integ i(vpb) from=1.4u to=2.4u
+.meas tran qpu_lift integ i(vpub) from=1.4u to=2.4u
+.meas tran qo_lift integ i(vob) from=1.4u to=2.4u
+.meas tran ip_lifted avg i(vpb) from=2.4u to=2.9u
+.meas tran ipu_lifted avg i(vpub) from=2.4u to=2.9u
+.meas tran in_lifted avg i(vnb) from=2.4u to=2.9u
 .meas tran qp_step integ i(vpb) from=2.9u to=3.9u
 .meas tran qpu_step integ i(vpub) from=2.9u to=3.9u
 .meas tran c_vn_pf param='-(qn_lift-1u*in_lifted)/vdd*1e12'
@@ -98,12 +99,12 @@ Vddc vdd vddc 0
 
 * one SER and one PAR edge, less the standing current, and less the parasitic
 * charge of VNU that the SER edge lifts and the PAR edge drops to ground
-.meas tran ivdd_rest avg i(vddc) from=0.5u to=0.9u
-.meas tran ivp_rest avg i(vpc) from=0.5u to=0.9u
-.meas tran iref avg i(vref) from=0.5u to=0.9u
-.meas tran qvdd_edges integ i(vddc) from=0.9u to=3.9u
-.meas tran qvp_edges integ i(vpc) from=0.9u to=3.9u
-.meas tran edge_energy_pj param='vdd*(qvdd_edges+qvp_edges-3u*(ivdd_rest+ivp_rest)-c_vnu_pf*1e-12*vdd)/2*1e12'
+.meas tran ivdd_rest avg i(vddc) from=1.4u to=1.9u
+.meas tran ivp_rest avg i(vpc) from=1.4u to=1.9u
+.meas tran iref avg i(vref) from=1.4u to=1.9u
+.meas tran qvdd_edges integ i(vddc) from=1.9u to=3.9u
+.meas tran qvp_edges integ i(vpc) from=1.9u to=3.9u
+.meas tran edge_energy_pj param='vdd*(qvdd_edges+qvp_edges-2u*(ivdd_rest+ivp_rest)-c_vnu_pf*1e-12*vdd)/2*1e12'
 .meas tran stage_static_na param='ivdd_rest*1e9'
 .meas tran reference_na param='iref*1e9'
 

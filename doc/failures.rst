@@ -270,3 +270,39 @@ through a cell that is still simulated from its schematic: the bias mirror's
 reference diode drawn at ten times its width, which leaves every pulse sink at a
 tenth of its current. At tt, ff_cold, ss_cold and ff_hot no latch is set (margin 0),
 and at ss_hot the margin drops from 3.96 to 2.69 (run ``fault-trial``).
+
+The model and the sequencer
+---------------------------
+
+The model's first staircase gave a PRF of 2.12 against 1.64 on the transistors at
+tt. Its testbench took the energy at the start of the measured cycle with the edge
+and bias totals of the end, so the cycle lost exactly those two terms. With each
+total taken at both ends the model gives 1.66 (run ``model-sims``).
+
+Two corners of the model bench ended with exit -9 and no output. The raw-file reader
+had just been switched to spicelib, which grew past 22 GB reading one 87 MB staircase
+file, and the kernel killed those processes. The hand-written reader came back, and
+both corners then ran (run ``model-sims``).
+
+The transistor staircase at code 1 first stopped with "asserting edge 2 of the
+cycles is par3". The model bench measured it with the code-3 cycle order, and the
+charge-lost figure then had no series entry to take a worst of. The measurement now
+takes the code, and reports charge lost only for a capacitor that a series entry of
+that code lifts (run ``model-check``).
+
+With the model, the sequencer, the flow and the start-up bench through the
+sequencer, ``.ci/run`` took 33 minutes on 8 cores (run ``ci-model1``), over the 30 it
+aims at. The 54 staircase runs of the ladder's sign-off are 68% of its simulation time.
+The block deck was shortened from 10 to 4 us, the model brings OUT up to date every
+1 us once the network has settled (the sequencer bench went from 55 to 31 s), and
+``make test`` runs the stage's sign-off beside the ladder's.
+
+The first short block deck failed ``model_agreement`` at ss_cold by 27% (run
+``ci-model2``): it gave an edge energy of -1.2 pJ and a standing draw of 189 nA. At the
+cold corners a stage draws about 0.9 uA from VP for about a microsecond after the
+start (seen on stage C's VP ammeter at ss_cold), as its domains settle from their
+start values, and the short deck took its standing currents and its lift inside that
+time. The lift and the edges now come
+after 1.4 us, as in the 10 us deck, and the figures at all six corners lie within
+2.6% of the 10 us deck's, apart from the domain's standing draw, which is now taken
+1 us after its lift and reads two to three times higher (run ``model-sims``).

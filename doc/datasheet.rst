@@ -1,0 +1,414 @@
+crest-ladder datasheet
+======================
+
+crest-ladder drives a capacitive actuator, an electrostatic MEMS comb or a piezo
+bimorph modelled as 5 pF in series with 1 kOhm, from a 1.7 to 1.95 V supply to three
+times VDD and back, in SKY130. It steps OUT through 0, VDD, 2 VDD and 3 VDD with three
+series-parallel flying-capacitor stages of about 150 pF each, so the actuator is never
+charged by more than one VDD at a time, and on the way down the actuator's charge flows
+back into the flying capacitors and into VDD. At 50 kHz and full amplitude it draws
+4.1 uW where a hard-switching driver from a 5.2 V rail would draw 6.7 uW.
+
+The driver is the analog core (three stages, a discharge switch and a bias mirror) and
+a synthesisable sequencer, ``crest_ladder_seq``, that makes its phases from the
+microcontroller's clock.
+
+Every figure below names the run that made it and says whether it comes from the
+extracted layout of the stage (the bias mirror and the discharge switch are not drawn
+and run from their schematics in the same netlist), from the schematic, or from the
+real-number model. The runs are listed in the README.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.95 V
+     - Supply and ground. VDD also takes back the actuator's charge on the steps down.
+   * - OUT
+     - output
+     - 0 to 3 VDD
+     - Actuator terminal
+   * - IBIAS
+     - input
+     - 100 nA
+     - Reference current from a source on VDD (11 MOhm in the benches). Parked at VDD in power-down.
+   * - SER1..3, PAR1..3
+     - input
+     - VDD logic
+     - Link phases. A rising edge sets a link to series (SER) or parallel (PAR); the level does nothing.
+   * - DIS
+     - input
+     - VDD logic
+     - Discharge switch on, which holds OUT at VSS at level 0
+   * - PD
+     - input
+     - VDD logic
+     - Power-down: opens the reference path and grounds the pulse-current bias
+
+The sequencer adds ``clk``, ``rst_n`` and its settings (see Sequencer below), and drives
+SER, PAR, DIS and PD.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.7
+     - 1.8
+     - 1.95
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Load (series R and C)
+     -
+     - 5 pF, 1 kOhm
+     -
+     -
+   * - Staircase frequency (model sweep)
+     - 5
+     - 50
+     - 80
+     - kHz
+   * - Amplitude code (highest level)
+     - 1
+     - 3
+     - 3
+     -
+   * - Reference current into IBIAS
+     -
+     - 100
+     -
+     - nA
+
+**Charge returned into VDD.** On each step down the actuator's charge flows back through
+the stack into VDD. At tt, in the third cycle of the staircase, the supply takes back
+10.5 pC on the step from L3 to L2 (0.79 mA at its peak), 7.4 pC from L2 to L1 and
+5.3 pC from L1 to L0, while it delivers 11 to 15 pC on each step up (run ``model-sims``,
+the model bench's own transistor staircase at tt, extracted stage). VDD must therefore
+sink current for about 1 us after each step down. A local decoupling capacitor of at
+least 2 nF between VDD and VSS, close to the driver, holds the resulting bump below
+6 mV (10.5 pC over 2 nF) even where the supply regulator cannot sink current.
+
+**Well junctions.** The floating stages sit in deep n-wells on their own VP, which
+reaches 3 VDD (5.85 V at 1.95 V) above the substrate at level 3, and the discharge
+switch's deep n-well sits on OUT, which also reaches 3 VDD. Those well-to-substrate
+junctions are the only ones that see more than 2 VDD, and no simulation here checked
+their breakdown. Between the terminals of any one MOS device, the driver keeps within
+2 VDD (the device-voltage rows below).
+
+Electrical characteristics
+--------------------------
+
+Code 3, 50 kHz, 5 pF and 1 kOhm on OUT, over the five corners of the specification and
+the sf_cold crossing (process sf, 1.7 V, -40 C), from the run named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 10 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - Top level over VDD
+     - 2.875
+     - 2.887
+     - 2.898
+     - x VDD
+     - extracted
+     - ci-model
+   * - Worst step against the mean step
+     -
+     - 4.07
+     - 4.55
+     - %
+     - extracted
+     - ci-model
+   * - PRF, C Vtop^2 f over the supply power
+     - 1.57
+     - 1.64
+     - 1.68
+     -
+     - extracted
+     - ci-model
+   * - Supply power (tt)
+     -
+     - 4.11
+     -
+     - uW
+     - extracted
+     - ci-model
+   * - Settling to 1% of a step
+     -
+     - 0.42
+     - 0.54
+     - us
+     - extracted
+     - ci-model
+   * - Largest voltage on one device, staircase
+     -
+     - 1.84
+     - 1.93
+     - x VDD
+     - extracted
+     - ci-model
+   * - Top level after start-up from empty capacitors
+     - 2.875
+     - 2.887
+     - 2.898
+     - x VDD
+     - extracted
+     - ci-model
+   * - Test-mode droop over 10 us, probe attached
+     -
+     - 1.06
+     - 1.17
+     - %
+     - extracted
+     - ci-model
+   * - Power-down supply current (ff_hot)
+     -
+     -
+     - 3.5
+     - nA
+     - extracted
+     - ci-model
+   * - MS on-resistance
+     - 0.33
+     - 0.49
+     - 0.65
+     - kOhm
+     - extracted
+     - ci-model
+   * - MP on-resistance
+     - 0.63
+     - 0.92
+     - 1.23
+     - kOhm
+     - extracted
+     - ci-model
+   * - Shifter and driver energy per phase edge
+     - 1.94
+     - 2.30
+     - 3.15
+     - pJ
+     - extracted
+     - ci-model
+   * - Reference and bias current
+     - 77
+     - 93
+     - 116
+     - nA
+     - schematic
+     - ci-model
+   * - PRF agreement of the model with the transistors
+     -
+     - 1.03
+     - 1.61
+     - %
+     - model
+     - ci-model
+
+The stretch goal of a PRF of 1.8 at tt is missed at 1.64. With 16 fixed mismatch seeds
+at tt the worst step deviation is 4.07%, and every sample settles all seven levels at
+ff_cold and sf_cold (``ci-model``).
+
+Phase timing
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 28
+
+   * - Parameter
+     - Value
+     - Unit
+     - Note
+   * - Step slot (code 3, 50 kHz)
+     - 3.33
+     - us
+     - 40 ticks of a 12 MHz clock
+   * - Dead time between a phase falling and the next rising
+     - at least 83
+     - ns
+     - one tick at 12 MHz; the transistor benches use 60 ns
+   * - Hold time from PAR3 rising to DIS rising
+     - 1
+     - us
+     - MN3 takes OUT low first
+   * - DIS falling to SER3 rising
+     - one dead time
+     -
+     - DIS falls with PAR3
+   * - Start-up interval after reset and on wake
+     - at least 10
+     - us
+     - DIS high, every link refreshed to parallel
+   * - Settling of a step to 1%
+     - 0.54
+     - us
+     - worst corner, extracted
+   * - Test-mode dwell clamp
+     - 20
+     - us
+     - the probe drains C2 and C3
+
+A cycle of code A has 2A step slots: at code 3 the asserting edges are SER3, SER2, SER1,
+PAR1, PAR2 and PAR3. A step up on link k drops PAR_k, waits the dead time and raises
+SER_k; a step down drops SER_k, waits and raises PAR_k. A link only changes while every
+lower link is parallel. Reset, enable low and sleep walk the ladder down in order
+(PAR1, one step, PAR2, one step, PAR3, the hold time, DIS), and PAR3 is repeated before
+every DIS and before PD.
+
+Sequencer
+---------
+
+``crest_ladder_seq`` runs on the microcontroller's clock and is synthesised with it.
+``CLOCK_HZ`` sets the derived times, rounded so that each limit holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Time
+     - 12 MHz
+     - 50 MHz
+     - Rule
+   * - Hold, PAR3 to DIS
+     - 12 ticks
+     - 50 ticks
+     - 1 us, rounded up
+   * - Start-up interval
+     - 120 ticks
+     - 500 ticks
+     - 10 us, rounded up
+   * - Dwell clamp
+     - 240 ticks
+     - 1000 ticks
+     - 20 us, rounded down
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - Input
+     - Width
+     - Use
+   * - ``enable``
+     - 1
+     - High runs the staircase; low walks the ladder down and parks it at L0 with DIS on
+   * - ``sleep``
+     - 1
+     - High walks down and raises PD; falling wakes, holds the start-up interval, then runs
+   * - ``amplitude``
+     - 2
+     - Highest level, 1 to 3 (0 parks at L0); taken at L0
+   * - ``step_ticks``
+     - 8
+     - Step slot in clock ticks; the staircase frequency is CLOCK_HZ / (2 x code x step_ticks)
+   * - ``dead_ticks``
+     - 4
+     - Dead time in clock ticks, at least 1 (0 is taken as 1)
+   * - ``test_mode``, ``test_level``, ``dwell_ticks``
+     - 1, 2, 16
+     - Test mode (below)
+
+``enable``, ``sleep`` and ``test_mode`` are synchronised inside, so each acts two clocks
+late. The other settings are sampled at L0 only and must be stable there. After reset
+every output is low, and the sequencer walks the ladder down before anything else. The
+sequencer was taken through the stock OpenROAD flow on sky130hd at 50 MHz with a 5%
+derate: 637 cells on a 130 um square die, no routing violation, setup slack 7.92 ns
+and hold slack 0.148 ns over its slow and fast corners (``ci-model``).
+
+Test mode: tester procedure
+---------------------------
+
+A production tester reads every stacked level through the test mode, with its probe
+(10 MOhm in parallel with 10 pF) on OUT. The probe may stay attached through the whole
+staircase.
+
+1. Hold ``enable`` high and ``sleep`` low, and let the sequencer finish its start-up
+   interval (10 us after reset).
+2. Set ``test_level`` to the level to read (1, 2 or 3) and ``dwell_ticks`` to the hold
+   time, then raise ``test_mode``. At the next L0 the sequencer climbs one step slot at
+   a time to the test level, holds it for ``dwell_ticks``, comes back down, and starts
+   again while ``test_mode`` stays high, taking ``test_level`` and ``dwell_ticks`` anew
+   at each L0.
+3. Read OUT once it has settled, from 1 us after the last asserting edge of the climb
+   (the worst settling is 0.54 us), and again 10 us later for the droop.
+4. Lower ``test_mode``. The sequencer walks the ladder down in order and returns to the
+   staircase.
+
+The dwell is clamped to 20 us whatever ``dwell_ticks`` says, because the probe's
+0.5 uA at the top level drains C2 and C3, which also supply the floating drivers. A
+10 us reading fits with room to spare.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 44
+
+   * - Level
+     - Expected at tt (1.8 V)
+     - Range over the corners
+     - Limit
+   * - L1
+     - 1.790 V (0.99 VDD)
+     - 1.686 to 1.944 V
+     - within 0.5 VDD of 1 VDD, droop at most 3% over 10 us
+   * - L2
+     - 3.428 V (1.90 VDD)
+     - 3.246 to 3.698 V
+     - within 0.5 VDD of 2 VDD, each step within 8% of the mean step, droop at most 3%
+   * - L3
+     - 4.907 V (2.73 VDD)
+     - 4.672 to 5.262 V
+     - at least 2.65 VDD and within 0.5 VDD of 3 VDD, droop at most 3%
+
+The expected levels are those of the test-mode bench with the probe on, 1 us after the
+last asserting edge of the climb, from a ladder parked at L0 (run ``ci-model``, extracted
+stage). They sit below the staircase's levels (1.80, 3.54 and 5.20 V at tt) because the
+probe's 10 pF comes on top of the actuator's 5 pF, so each step takes three times the
+charge from the flying capacitors. The worst droop over 10 us is 1.17% (ff_hot),
+against the 3% limit. A level outside its limit, or a droop above 3%, fails the part.
+
+Curves
+------
+
+.. figure:: staircase_tt.png
+
+   OUT and the flying-capacitor plates over three cycles at tt, extracted stage (run
+   ``sim-drawn-tt``).
+
+.. figure:: model_sweep.png
+
+   PRF of the real-number model against the staircase frequency for codes 1 to 3 at the
+   five corners, with block figures of the extracted stage at each corner (run
+   ``sweep-model``).
+
+.. figure:: stage_layout.png
+
+   One stage as drawn in Magic, 286.7 by 320.0 um, almost all of it the flying
+   capacitor.

@@ -119,44 +119,47 @@ Its parameters come from the bench `blocks` (`benches/blocks.sp`), three instanc
 the extracted stage with the discharge pair and the bias mirror, at the corner in
 question:
 
-| Figure | What the run does | tt |
+| Figure | What the run does | tt, run `ci-model` |
 |---|---|---|
 | `r_ms_kohm`, `r_mn_kohm`, `r_mp_kohm` | 50 uA forced through the switches that are on, parallel and then series, with a 10 pF upper domain | 0.49, 1.31, 0.92 kOhm |
 | `r_dis_kohm` | 50 uA into the discharge pair's OUT, DIS high | 0.80 kOhm |
-| `c_vn_pf`, `c_vp_pf`, `c_vnu_pf`, `c_vpu_pf` | the four plates lifted together by one VDD, so only their parasitics draw charge | 1.06, 0.31, 0.002, 0.05 pF |
+| `c_vn_pf`, `c_vp_pf`, `c_vnu_pf`, `c_vpu_pf` | the four plates lifted together by one VDD, so only their parasitics draw charge | 1.06, 0.30, 0.002, 0.05 pF |
 | `c_dis_pf` | the discharge pair's OUT lifted by one VDD | 0.05 pF |
 | `c_fly_pf` | VP and VPU stepped down by 0.2 V with VN held | 157 pF |
-| `edge_energy_pj` | one SER and one PAR edge from VDD and from the domain, less the lifted charge of VNU, per edge | 2.31 pJ |
-| `i_domain_na`, `stage_static_na`, `reference_na` | standing currents of a lifted domain, of one stage's ground side and of the reference | 2.2, 0.13, 93 nA |
+| `edge_energy_pj` | one SER and one PAR edge from VDD and from the domain, less the lifted charge of VNU, per edge | 2.30 pJ |
+| `i_domain_na` | standing draw of a lifted domain, 1 us after its lift, with part of the lift's tail still in it | 5.1 nA |
+| `stage_static_na`, `reference_na` | standing currents of one stage's ground side and of the reference | 0.13, 93 nA |
 
 The bench `model` (`python3 -m crestmeas.modelbench`, a command bench) runs the block
 deck through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, builds the model's parameters from
 it, runs the model's staircase in Icarus (`model/staircase_tb.sv`, code 3, 5 pF and 1 kOhm,
 50 kHz, the third cycle) and then its own transistor staircase, the staircase bench's
 deck on the same netlist, and prints `prf_error_pct`. The model agrees with the
-transistors within 1.8% at every corner (run `model-sims`):
+transistors within 1.7% at every corner (run `ci-model`):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
-| PRF, model | 1.662 | 1.652 | 1.685 | 1.615 | 1.597 | 1.615 |
+| PRF, model | 1.660 | 1.664 | 1.682 | 1.610 | 1.596 | 1.623 |
 | PRF, extracted stage | 1.644 | 1.682 | 1.658 | 1.588 | 1.571 | 1.605 |
-| Error (%) | 1.14 | 1.76 | 1.63 | 1.68 | 1.67 | 0.60 |
+| Error (%) | 1.03 | 1.07 | 1.41 | 1.33 | 1.61 | 1.12 |
 
-The model also splits the energy of one cycle by where it goes. At tt it draws 81.3 pJ
-a cycle (4.06 uW at 50 kHz, against 4.11 uW on the transistors):
+The model also splits the energy of one cycle by where it goes. At tt it draws 81.4 pJ
+a cycle (4.07 uW at 50 kHz, against 4.11 uW on the transistors):
 
 | Term | pJ per cycle | What it is |
 |---|---|---|
-| Load | 16.8 | dissipated in the actuator's 1 kOhm |
-| Switches | 30.5 | dissipated in the link switches, the refill of the flying capacitors included |
+| Load | 16.1 | dissipated in the actuator's 1 kOhm |
+| Switches | 31.4 | dissipated in the link switches, the refill of the flying capacitors included |
 | Parasitics | 16.7 | the floating nodes' parasitics, charged on each lift and dumped on the way down |
-| Shifters and drivers | 13.9 | six edges of 2.31 pJ |
+| Shifters and drivers | 13.8 | six edges of 2.30 pJ |
 | Bias | 3.4 | the reference and the ground-side logic, 93 nA from VDD |
 
-Load and switches together, 47.3 pJ, are the ideal staircase loss C Vtop VDD (46.8 pJ),
+Load and switches together, 47.5 pJ, are the ideal staircase loss C Vtop VDD (46.8 pJ),
 so with the top level at 2.89 VDD an ideal ladder would reach a PRF of 2.89. The
 parasitics, the shifters with their drivers, and the bias add 0.84, 0.69 and 0.17 uW,
-which brings it to 1.66. The shifter pulses are the lever left: at 2.3 pJ an edge,
+which brings it to 1.66. The split between the load and the switches is the model's
+own estimate, from backward Euler steps that grow as the network settles; their sum is
+exact. The shifter pulses are the lever left: at 2.3 pJ an edge,
 shifter and driver together cost twice the plan's 1.2 pJ, because the pulses are 40 to
 80 ns long to give the floating latch its set margin.
 
@@ -171,8 +174,8 @@ ideal PRF is 1, since a single step is hard charging.
 Away from its calibration point the model was checked against the transistors at tt
 with `make model-check`, which runs the model bench and then its command again on the
 same netlist with another code or frequency (run `model-check`). At code 1 and 50 kHz
-the model gives a PRF of 0.635 against 0.648 (1.97%), and at code 3 and 80 kHz 1.685
-against 1.667 (1.09%).
+the model gives a PRF of 0.627 against 0.648 (3.2%), and at code 3 and 80 kHz 1.685
+against 1.667 (1.05%).
 
 We tried spicelib 1.6.4 in place of the hand-written raw-file reader in `crestmeas`.
 Told the dialect, it passed the reader's tests on truncated, garbled and missing input
@@ -225,12 +228,12 @@ counts its hazards), code changes taking effect at the next L0, the dwell and it
 clamp, the walk-down from every level and on every mode change, and the start-up
 interval after reset and wake. It also runs a dead time of 0 (taken as 1), a long dead
 time, and a mode change inside a dead gap, and counts a scenario that never occurred as
-a failure. It prints `failures` (0 at both rates), and the reset test, which holds
+a failure. It prints `failures` (0 at both rates, run `ci-model`), and the reset test, which holds
 `rst_n` low with every input driven and checks the ten output bits before the first
 clock, after four clocks in reset and after release, prints `unknown_outputs` (0). A
 planted logic fault, `tests/faults/dead_time_dropped.patch`, raises SER2 and SER1 on
-the tick their PAR falls, and the bench counts 494 failures. Yosys (`read_slang`) makes
-542 cells of it, 70 of them flip-flops, with no latch.
+the tick their PAR falls, and the bench counts 494 failures (run `seq-bench`). Yosys
+(`read_slang`) makes 542 cells of it, 70 of them flip-flops, with no latch.
 
 The start-up bench (`benches/startup.sp`) runs the sequencer itself inside ngspice
 through XSPICE `d_cosim` with Icarus: `benches/startup_seq.sv` ties its settings (code 3,
@@ -255,7 +258,8 @@ parasitics and the same derate, and prints `route_violations` (detailed-route DR
 antenna violations), `setup_slack_ns` and `hold_slack_ns`, the worst over both
 corners. The die is 130 um square with 637 cells at 51% of the core; the route is clean,
 setup slack is 7.92 ns (slow corner) and hold slack 0.148 ns (fast corner, the removal
-check of the synchronised reset), in about 8 minutes on 2 cores (run `flow-trial`).
+check of the synchronised reset), the same in runs `flow-trial` and `ci-model`, in about
+8 minutes on 2 cores.
 
 ## Results
 
@@ -277,7 +281,7 @@ configuration, one stage alone on its extraction.
 | Supply power, full amplitude | at most 8 at tt | uW | 4.11 |  |  |  |  |  |
 | Settling to 1% of the step | at most 1 | us | 0.42 | 0.51 | 0.53 | 0.30 | 0.37 | 0.54 |
 | Device voltage, staircase | at most 2 | x VDD | 1.84 | 1.69 | 1.90 | 1.77 | 1.93 | 1.79 |
-| Top level after start-up from empty capacitors | at least 2.65 | x VDD | 2.887 | 2.898 | 2.897 | 2.875 | 2.875 | 2.898 |
+| Top level after start-up from empty capacitors, through the sequencer | at least 2.65 | x VDD | 2.887 | 2.898 | 2.897 | 2.875 | 2.875 | 2.898 |
 | Device voltage, start-up | at most 2 | x VDD | 1.84 | 1.69 | 1.90 | 1.77 | 1.93 | 1.79 |
 | Test-mode droop over 10 us, probe attached | at most 3 | % | 1.06 | 0.96 | 0.96 | 1.16 | 1.17 | 0.96 |
 | Device voltage, test mode and reset walk-down | at most 2 | x VDD | 1.81 | 1.66 | 1.86 | 1.72 | 1.87 | 1.75 |
@@ -286,6 +290,15 @@ configuration, one stage alone on its extraction.
 | P-well forward bias, staircase (own) | at most 0.4 | V | 0.33 | 0.23 | 0.28 | 0.33 | 0.25 | 0.33 |
 | P-well forward bias, test mode (own) | at most 0.4 | V | 0.35 | 0.36 | 0.33 | 0.39 | 0.36 | 0.36 |
 | Thin-oxide voltage over its 1.95 V rating (own, out of reach) | at most 1 |  | 1.04 | 0.98 | 0.99 | 1.15 | 1.13 | 1.03 |
+| Model against transistors on PRF | at most 10 | % | 1.03 | 1.07 | 1.41 | 1.33 | 1.61 | 1.12 |
+| Sequencer testbench failures, two clock rates | at most 0 | | 0 |  |  |  |  |  |
+| Sequencer outputs unknown after reset | at most 0 | | 0 |  |  |  |  |  |
+| Sequencer route violations, OpenROAD on sky130hd | at most 0 | | 0 |  |  |  |  |  |
+| Sequencer setup slack, slow and fast corners, 5% derate | at least 0 | ns | 7.917 |  |  |  |  |  |
+| Sequencer hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.148 |  |  |  |  |  |
+| MS on-resistance (own) | at most 4 | kOhm | 0.49 | 0.55 | 0.65 | 0.33 | 0.43 | 0.58 |
+| MP on-resistance (own) | at most 4 | kOhm | 0.92 | 1.05 | 1.23 | 0.63 | 0.81 | 1.11 |
+| Reference and bias current while running (own) | at most 150 | nA | 93 | 77 | 86 | 103 | 116 | 86 |
 | One stage alone, settling to 1% of one step (`stage_settling`) | at most 1 | us | 0.24 | 0.30 | 0.33 | 0.16 | 0.20 |  |
 
 With 16 fixed mismatch seeds, the worst step deviation at tt is 4.07% against 8%, every
@@ -299,19 +312,22 @@ tightest, 0.39 V against 0.4 V at ff_cold (OUT over VP3 in the walk-down after a
 at L3, with the probe). The thin-oxide row is our own: at the fast corners VDD equals
 the device's 1.95 V rating, so it allows no node past a rail at all, and after three
 recorded attempts (`doc/attempts/`) it stays printed as unmet with its best figure.
-The model, sequencer and flow rows have no bench yet. The power-down figure includes
+The sequencer's rows run once, at no process corner, and the flow times its own
+corners. The power-down figure includes
 about 1.3 nA drawn by the simulator's 1 TOhm shunt on every node (run `sim-noshunt` of
 the first cut, `signoff sim` of the powerdown bench at ff_hot with `rshunt` removed
 from a copy of the configuration).
 
-All figures above come from run `ci-drawn`: `.ci/run` on a clean clone, with an empty
-HOME, of the commit that drew the stage. It ends `SIGNOFF PASS` on the stage's
-configuration (DRC, LVS and the layout fault caught) and `SIGNOFF OPEN` on the
-ladder's, in 21 minutes on 8 cores, of which the ladder's spec check takes 18. The
-commit after it, which carries this README, went through `.ci/run` the same way and gave
-the same figures in 18.5 minutes. Two of
-its three planted circuit faults are caught. The third, the set PMOS with its width and
-length swapped in the schematic alone, no longer reaches a bench now that the stage is
+All figures above come from run `ci-model`: `.ci/run` on a clean clone, with an empty
+HOME, of the commit that brought in the model, the sequencer and its flow. It ends
+`SIGNOFF PASS` on the stage's configuration (DRC, LVS and the layout fault caught) and
+`SIGNOFF OPEN` on the ladder's. The staircase, test-mode,
+power-down and latch figures are the same as in run `ci-drawn`, before the model, to
+every printed digit. Of the four planted circuit faults three are caught, and so is
+the logic fault (the dead time dropped, caught by the sequencer bench). The park switch
+of the reference gated by PD instead of PDB moves the model's bias figure from 93 nA to
+about 1 uA, which `reference_current` catches. The set PMOS with its width and length
+swapped in the schematic alone no longer reaches a bench now that the stage is
 simulated from its layout, and stands in `signoff/pending` as a listed miss. One
 staircase run at tt takes 1 min 50 s on one core with the extracted stage (run
 `drawn-sims`), against 32 s on the schematic, within the 3 minutes budgeted: the three
@@ -360,8 +376,9 @@ the runs outside CI live in `build/` and are not kept.
 | Run | What was run |
 |---|---|
 | `ci-model` | `.ci/run` on a clean clone, empty HOME, of the commit that brought in the model, the sequencer, its flow and the start-up bench through the sequencer |
-| `model-sims` | `signoff sim` of the model bench at the six corners and of the blocks bench at the five locked ones, on the extracted stage, while the model was brought up |
-| `sweep-model` | `make sweep`: the blocks bench at the five corners, then the model at 135 points; its script ran a second time on the same block runs after a path fix |
+| `ci-model1`, `ci-model2` | `.ci/run` on a clean clone of the two commits before `ci-model`: the first passed in 33 minutes, the second, with the first short block deck, missed `model_agreement` at ss_cold (see `doc/failures.rst`) |
+| `model-sims` | `signoff sim` of the model bench and of the blocks bench at the six corners, on the extracted stage, while the model was brought up, and again after the block deck was shortened |
+| `sweep-model` | `make sweep`: the blocks bench at the five corners, then the model at 135 points |
 | `model-check` | `make model-check` at tt: the model bench, then its command at code 1 and at 80 kHz on the same netlist |
 | `seq-bench` | `benches/sequencer.sh` by hand at both clock rates, with the reset test, and on a copy with the dead-time fault patched in; `signoff sim` of the sequencer bench |
 | `flow-trial` | `flow/run.sh` by hand, three times in fresh folders on the final files |
