@@ -295,7 +295,9 @@ sequencer, ``.ci/run`` took 33 minutes on 8 cores (run ``ci-model1``), over the 
 aims at. The 54 staircase runs of the ladder's sign-off are 68% of its simulation time.
 The block deck was shortened from 10 to 4 us, the model brings OUT up to date every
 1 us once the network has settled (the sequencer bench went from 55 to 31 s), and
-``make test`` runs the stage's sign-off beside the ladder's.
+``make test`` runs the stage's sign-off beside the ladder's. ``.ci/run`` then took
+29.3 minutes (run ``ci-model``), which leaves little room under 30: the staircase's
+mismatch runs are the next thing to look at if a bench is added.
 
 The first short block deck failed ``model_agreement`` at ss_cold by 27% (run
 ``ci-model2``): it gave an edge energy of -1.2 pJ and a standing draw of 189 nA. At the

@@ -232,7 +232,8 @@ a failure. It prints `failures` (0 at both rates, run `ci-model`), and the reset
 `rst_n` low with every input driven and checks the ten output bits before the first
 clock, after four clocks in reset and after release, prints `unknown_outputs` (0). A
 planted logic fault, `tests/faults/dead_time_dropped.patch`, raises SER2 and SER1 on
-the tick their PAR falls, and the bench counts 494 failures (run `seq-bench`). Yosys
+the tick their PAR falls, and the bench counts 494 failures (runs `seq-bench` and
+`ci-model`). Yosys
 (`read_slang`) makes 542 cells of it, 70 of them flip-flops, with no latch.
 
 The start-up bench (`benches/startup.sp`) runs the sequencer itself inside ngspice
@@ -321,7 +322,8 @@ from a copy of the configuration).
 All figures above come from run `ci-model`: `.ci/run` on a clean clone, with an empty
 HOME, of the commit that brought in the model, the sequencer and its flow. It ends
 `SIGNOFF PASS` on the stage's configuration (DRC, LVS and the layout fault caught) and
-`SIGNOFF OPEN` on the ladder's. The staircase, test-mode,
+`SIGNOFF OPEN` on the ladder's, in 29.3 minutes on 8 cores, of which the ladder's spec
+check takes 27.3 with the stage's sign-off running beside it. The staircase, test-mode,
 power-down and latch figures are the same as in run `ci-drawn`, before the model, to
 every printed digit. Of the four planted circuit faults three are caught, and so is
 the logic fault (the dead time dropped, caught by the sequencer bench). The park switch
