@@ -105,7 +105,8 @@ the stack into VDD. At tt, in the third cycle of the staircase, the supply takes
 10.5 pC on the step from L3 to L2 (0.79 mA at its peak), 7.4 pC from L2 to L1 and
 5.3 pC from L1 to L0, while it delivers 11 to 15 pC on each step up (run ``model-sims``,
 the model bench's own transistor staircase at tt, extracted stage). VDD must therefore
-sink current for about 1 us after each step down. A local decoupling capacitor of at
+sink current after each step down, for as long as the step settles (0.54 us at worst).
+A local decoupling capacitor of at
 least 2 nF between VDD and VSS, close to the driver, holds the resulting bump below
 6 mV (10.5 pC over 2 nF) even where the supply regulator cannot sink current.
 

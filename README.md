@@ -228,8 +228,8 @@ counts its hazards), code changes taking effect at the next L0, the dwell and it
 clamp, the walk-down from every level and on every mode change, and the start-up
 interval after reset and wake. It also runs a dead time of 0 (taken as 1), a long dead
 time, and a mode change inside a dead gap, and counts a scenario that never occurred as
-a failure. It prints `failures` (0 at both rates, run `ci-model`), and the reset test, which holds
-`rst_n` low with every input driven and checks the ten output bits before the first
+a failure. It prints `failures` (0 at both rates, run `ci-model`), and the reset test,
+which holds `rst_n` low with every input driven and checks the ten output bits before the first
 clock, after four clocks in reset and after release, prints `unknown_outputs` (0). A
 planted logic fault, `tests/faults/dead_time_dropped.patch`, raises SER2 and SER1 on
 the tick their PAR falls, and the bench counts 494 failures (runs `seq-bench` and
@@ -323,7 +323,9 @@ All figures above come from run `ci-model`: `.ci/run` on a clean clone, with an 
 HOME, of the commit that brought in the model, the sequencer and its flow. It ends
 `SIGNOFF PASS` on the stage's configuration (DRC, LVS and the layout fault caught) and
 `SIGNOFF OPEN` on the ladder's, in 29.3 minutes on 8 cores, of which the ladder's spec
-check takes 27.3 with the stage's sign-off running beside it. The staircase, test-mode,
+check takes 27.3 with the stage's sign-off running beside it. The commit after it, which
+carries this README, passed `.ci/run` the same way in 26.4 minutes (run `ci-close`). The
+staircase, test-mode,
 power-down and latch figures are the same as in run `ci-drawn`, before the model, to
 every printed digit. Of the four planted circuit faults three are caught, and so is
 the logic fault (the dead time dropped, caught by the sequencer bench). The park switch
@@ -378,6 +380,7 @@ the runs outside CI live in `build/` and are not kept.
 | Run | What was run |
 |---|---|
 | `ci-model` | `.ci/run` on a clean clone, empty HOME, of the commit that brought in the model, the sequencer, its flow and the start-up bench through the sequencer |
+| `ci-close` | `.ci/run` on a clean clone, empty HOME, of the commit after `ci-model`, which carries its figures in this README |
 | `ci-model1`, `ci-model2` | `.ci/run` on a clean clone of the two commits before `ci-model`: the first passed in 33 minutes, the second, with the first short block deck, missed `model_agreement` at ss_cold (see `doc/failures.rst`) |
 | `model-sims` | `signoff sim` of the model bench and of the blocks bench at the six corners, on the extracted stage, while the model was brought up, and again after the block deck was shortened |
 | `sweep-model` | `make sweep`: the blocks bench at the five corners, then the model at 135 points |
@@ -411,8 +414,8 @@ Every row not met, and every part not built, stands in `signoff/pending` with it
 ## Using it
 
 The first two commands do their own set-up (Python packages, xschem's folder) on a fresh
-machine of this kind, which already carries ngspice, xschem, Magic, KLayout, Icarus, OpenROAD with its flow scripts, the SKY130
-kit and `signoff`.
+machine of this kind, which already carries ngspice, xschem, Magic, KLayout, Icarus,
+OpenROAD with its flow scripts, the SKY130 kit and `signoff`.
 
 | Command | What it does |
 |---|---|
