@@ -159,7 +159,7 @@ class Staircase:
         falling = np.array([t for t, _ in phase_edges(waves, PHASE_PINS, vdd / 2, rising=False)])
         start = cycle * len(self.order)
 
-        # slots of the previous step and the six steps
+        # slots of the previous step and the cycle's steps
         self.edges = sequence[start - 1:start + len(self.order)]
         followings = [t for t, _ in sequence[start:start + len(self.order) + 1]]
         self.slot_ends = slot_ends(self.edges, followings, falling, time)

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError
-from .figures import measure_staircase
+from .figures import LEVEL_TOLERANCE, cycle_targets, measure_staircase
 from .rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -204,9 +204,9 @@ def run_model(folder, parameters, code, frequency, name="model"):
 
 
 def levels_reached(values, code, vdd):
-    """Settled levels of the model's cycle that lie within half a VDD of their target."""
-    targets = [*range(code + 1), *range(code - 1, -1, -1)]
-    return sum(abs(values[f"model_level_{index}"] - target * vdd) <= 0.5 * vdd for index, target in enumerate(targets))
+    """Settled levels of the model's cycle that lie within half a VDD of their target, as the staircase counts them."""
+    return sum(abs(values[f"model_level_{index}"] - target * vdd) <= LEVEL_TOLERANCE * vdd
+               for index, target in enumerate(cycle_targets(code)))
 
 
 def main(argv=None):

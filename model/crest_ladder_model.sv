@@ -55,7 +55,6 @@ module crest_ladder_model #(
   real e_static;
   real e_load_resistor;                // dissipated in the actuator's 1 kOhm
   real e_switches;                     // dissipated in the link and discharge switches
-  int edges;
 
   logic [3:1] series;                  // link state held by each floating latch
   real t_last, t_event;
@@ -219,21 +218,18 @@ module crest_ladder_model #(
     hazards = 0;
     e_network = 0.0; e_edges = 0.0; e_static = 0.0;
     e_load_resistor = 0.0; e_switches = 0.0;
-    edges = 0;
     t_last = 0.0; t_event = 0.0;
     build_branches();
   end
 
   // each rising phase edge fires one shifter pulse, which sets or clears its latch
   logic [3:1] ser_seen = '0, par_seen = '0;
-  logic dis_seen = 1'b0, pd_seen = 1'b0;
 
   always @(ser, par, dis, pd) begin
     advance();
     for (int k = 1; k <= 3; k++) begin
       if (ser[k] && par[k]) hazards++;
       if (((ser[k] && !ser_seen[k]) || (par[k] && !par_seen[k])) && !pd) begin
-        edges++;
         e_edges += E_EDGE;
         if (ser[k] != series[k]) begin
           for (int lower = 1; lower < k; lower++)
@@ -243,7 +239,7 @@ module crest_ladder_model #(
       end
     end
     if (dis && !pd && series[3]) hazards++;
-    ser_seen = ser; par_seen = par; dis_seen = dis; pd_seen = pd;
+    ser_seen = ser; par_seen = par;
     level = stack_level();
     build_branches();
     t_event = $realtime;
