@@ -100,16 +100,10 @@ Operating conditions
      -
      - nA
 
-**Charge returned into VDD.** On each step down the actuator's charge flows back through
-the stack into VDD. At tt, in the third cycle of the staircase, the supply takes back
-10.5 pC on the step from L3 to L2 (0.79 mA at its peak), 7.4 pC from L2 to L1 and
-5.3 pC from L1 to L0, while it delivers 11 to 15 pC on each step up (run ``model-sims``,
-the model bench's own transistor staircase at tt, on the previous cut of the extracted
-stage, whose switches and flying capacitors are the ones drawn today). VDD must therefore
-sink current after each step down, for as long as the step settles (0.48 us at worst).
-A local decoupling capacitor of at
-least 2 nF between VDD and VSS, close to the driver, holds the resulting bump below
-6 mV (10.5 pC over 2 nF) even where the supply regulator cannot sink current.
+**Charge returned into VDD.** On each step down the flying capacitors take back most of
+the actuator's charge, and VDD sinks a little current while the step settles. A local
+decoupling capacitor of at least 2 nF between VDD and VSS, close to the driver, is
+recommended where the supply regulator cannot sink current.
 
 **Well junctions.** The floating stages sit in deep n-wells on their own VP, which
 reaches 3 VDD (5.85 V at 1.95 V) above the substrate at level 3, and the discharge
@@ -268,7 +262,7 @@ Phase timing
    * - Start-up interval after reset and on wake
      - at least 10
      - us
-     - DIS high, every link refreshed to parallel
+     - DIS high, every link parallel
    * - Settling of a step to 1%
      - 0.48
      - us
@@ -284,6 +278,9 @@ SER_k; a step down drops SER_k, waits and raises PAR_k. A link only changes whil
 lower link is parallel. Reset, enable low and sleep walk the ladder down in order
 (PAR1, one step, PAR2, one step, PAR3, the hold time, DIS), and PAR3 is repeated before
 every DIS and before PD.
+
+At power-up the bias line has no kick, so the walk's PAR pulses do not reliably set a
+link. The links start parallel because their latches power up parallel.
 
 Sequencer
 ---------
@@ -330,7 +327,9 @@ Sequencer
      - Highest level, 1 to 3 (0 parks at L0); taken at L0
    * - ``step_ticks``
      - 8
-     - Step slot in clock ticks; the staircase frequency is CLOCK_HZ / (2 x code x step_ticks)
+     - Step slot in clock ticks; the staircase frequency is CLOCK_HZ / (2 x code x step_ticks).
+       8 bits, so the slowest staircase is CLOCK_HZ / (510 x code). The lower end of the
+       operating range needs a slower clock.
    * - ``dead_ticks``
      - 4
      - Dead time in clock ticks, at least 1 (0 is taken as 1)
@@ -383,7 +382,7 @@ The dwell is clamped to 20 us whatever ``dwell_ticks`` says, because the probe's
    * - L2
      - 3.430 V (1.91 VDD)
      - 3.248 to 3.699 V
-     - within 0.5 VDD of 2 VDD, each step within 8% of the mean step, droop at most 3%
+     - within 0.5 VDD of 2 VDD, droop at most 3%
    * - L3
      - 4.908 V (2.73 VDD)
      - 4.673 to 5.263 V
@@ -392,9 +391,11 @@ The dwell is clamped to 20 us whatever ``dwell_ticks`` says, because the probe's
 The expected levels are those of the test-mode bench with the probe on, 1 us after the
 last asserting edge of the climb, from a ladder parked at L0 (run ``ci-edge2``, extracted
 stage). They sit below the staircase's levels (1.80, 3.54 and 5.20 V at tt) because the
-probe's 10 pF comes on top of the actuator's 5 pF, so each step takes three times the
-charge from the flying capacitors. The worst droop over 10 us is 1.17% (ff_hot),
-against the 3% limit. A level outside its limit, or a droop above 3%, fails the part.
+probe's 10 pF comes on top of the actuator's 5 pF and takes its charge from the flying
+capacitors too. The steps read with the probe are not uniform, because each takes three
+times the charge. Step uniformity is a staircase figure, measured without the probe.
+The worst droop over 10 us is 1.17% (ff_hot), against the 3% limit. A level outside its
+limit, or a droop above 3%, fails the part.
 
 Curves
 ------

@@ -417,3 +417,9 @@ to the whole drawn driver, and are open.
      - None in the cell: MP behaves as a diode until its channel conducts, and a
        10 us ramp needs 27 uA into each flying capacitor. The row stays pending.
      - ``startup_junction_bias`` (pending)
+   * - D1
+     - Datasheet statements the shipped driver does not bear out: the probe-on step
+       rule, lowest staircase frequency, returned charge and power-up link refresh.
+     - Minor
+     - Datasheet and sequencer header corrected.
+     - documents only

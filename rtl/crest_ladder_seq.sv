@@ -1,10 +1,10 @@
-// Sequencer of the crest-ladder driver. It steps the three links through the
-// staircase of the amplitude code one step slot at a time, and before each phase
-// rises it drops the opposite phase of that link and waits out the dead gap. Reset,
-// enable low, sleep, wake and test-mode exit all run one ordered walk-down (PAR1,
-// PAR2 and PAR3 one step apart, DIS a hold time after PAR3), which is safe from any
-// analog state. Test mode climbs to a chosen level, holds it for a clamped dwell and
-// comes back down, and sleep parks the ladder with the bias mirror powered down.
+// Sequencer of the crest-ladder driver. It steps the three links through the staircase of
+// the amplitude code one step slot at a time, and before each phase rises it drops the
+// opposite phase of that link and waits out the dead gap. Reset, enable low, sleep, wake
+// and test-mode exit all run one ordered walk-down (PAR1, PAR2 and PAR3 one step apart,
+// DIS a hold time after PAR3), which is safe from any analog state once the bias line has
+// settled. Test mode climbs to a chosen level, holds it for a clamped dwell and comes
+// back down, and sleep parks the ladder with the bias mirror powered down.
 module crest_ladder_seq #(
   parameter int CLOCK_HZ = 12_000_000
 ) (
