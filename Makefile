@@ -19,7 +19,8 @@ LAYOUT := build/layout/stage.mag
 
 all: setup netlists layout build/cosim/startup_seq.vvp
 
-# Python packages the measurement and the plot import, and the folder xschem wants in HOME
+# Python packages the measurement, the plots and the spacing check import, and the
+# folder xschem wants in HOME
 setup: build/.setup
 build/.setup: requirements.txt
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -441,3 +441,20 @@ unit draws its own metal5 bottom-plate column beside every unit, which with meta
 bottom plates into one metal4 plane and ran the top plates on metal5 columns. It was
 DRC and LVS clean and reached a PRF of 1.81 at tt, but the specification names
 ``cap_mim_m3_1`` for the flying capacitor, so it was not taken.
+
+Thin substrate tap beside the detectors' thick-oxide device
+-----------------------------------------------------------
+
+Each edge detector's substrate tap ran as one strip under the whole detector, 0.09 um
+below the thick-oxide marker of Msc_i, the detector's 5 V device. The SKY130
+periphery rules want 0.18 um from a thin diffusion or tap to that marker
+(diff/tap.23) and 0.185 um from a p-tap to its n-implant (hvntm.6a). Neither tool of
+the sign-off saw it: the kit's KLayout deck that it runs does not code either rule,
+and Magic's rule between thin and thick diffusion spans only taps and diffusions of
+the same type, not a p-tap beside an n-device. The tap now stops 0.2 um short of
+the marker on both sides and leaves its one contact under Msc_i out. Its two halves
+stay joined by the detector's ground rail on metal1. The extracted stage has the
+same devices, and no capacitance moved by more than 17 aF; sign-off DRC and LVS of
+the stage still pass (run ``hv-tap``). ``scripts/hv_rules.py`` checks both rules on
+the drawn stage in the test command, and it finds the two places on the earlier
+layout.

@@ -137,13 +137,19 @@ proc detector {x0 y0 t dly in} {
   r nwell 0.0 5.65 17.7 8.05
   r m1 -0.65 0.0 17.4 0.5
   r m1 0.0 7.5 17.4 8.0
-  tap subconn 0.3 0.165 17.1 0.335
+  # The tap row lies 0.09 um below Msc_i's thick-oxide marker (xi-1.03 to
+  # xi+1.34), so the substrate tap stops 0.2 um short of it on both sides: a thin
+  # tap needs 0.18 um to the marker (diff/tap.23) and 0.185 um to the thick
+  # n-implant (hvntm.6a). The kit's tap procedure draws the tap 0.12 um past each
+  # end of its box, and the rail's contact at 6.0 would fall in the gap.
+  tap subconn 0.3 0.165 [expr {$xi-1.35}] 0.335
+  tap subconn [expr {$xi+1.66}] 0.165 17.1 0.335
   box [expr {$x0+0.3}]um [expr {$y0+7.665}]um [expr {$x0+17.1}]um [expr {$y0+7.835}]um
   paint nsc
   box grow e 0.08um; box grow w 0.08um; paint li
   box grow e 0.04um; box grow w 0.04um; paint nsd
   foreach x {0.6 2.2 4.0 6.0 8.0 10.0 12.0 14.0 16.0} {
-    c mcon $x 0.25 0.17 0.17
+    if {$x != 6.0} { c mcon $x 0.25 0.17 0.17 }
     c mcon $x 7.75 0.17 0.17
   }
 

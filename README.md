@@ -136,6 +136,12 @@ lowering it (bench `step`). A planted layout fault, one via of MS's drain straps
 off, is caught by LVS, and so is a planted schematic fault, the shifter's set PMOS
 with its width and length swapped, which the drawn stage does not carry.
 
+The kit's KLayout deck that sign-off runs does not code two spacing rules of the
+thick-oxide devices: 0.18 um from the thick-oxide marker to a thin diffusion or tap
+(diff/tap.23), and 0.185 um from the thick n-implant to a p-tap (hvntm.6a). Magic's
+rules miss a thin p-tap beside a thick n-device. `scripts/hv_rules.py` checks both on the drawn stage, in
+the test command's pytest tests, and fails them on any violation.
+
 ## The real-number model
 
 `model/crest_ladder_model.sv` is a real-number SystemVerilog model of the ladder. Each
@@ -451,6 +457,7 @@ the runs outside CI live in `build/` and are not kept.
 | Run | What was run |
 |---|---|
 | `ci-edge2` | `.ci/run` on a clean clone, empty HOME, of the commit after `ci-edge`, which holds the start-up bench to 5 ns steps: 24.6 minutes on 8 cores, `SIGNOFF PASS` on the stage and `SIGNOFF OPEN` on the ladder |
+| `hv-tap` | the edge detectors' substrate tap cut back from Msc_i's thick-oxide marker: `signoff extract` of the stage before and after, compared line by line, and DRC and LVS of the stage's configuration (`--only drc,lvs`) |
 | `ci-edge` | `.ci/run` on a clean clone, empty HOME, of the commit that brought in the feedback gate driver, the 50 nA shifter, the new MP turn-on and the redrawn stage; it failed on the start-up bench at ss_cold and ff_hot (time reversal in `d_cosim`) |
 | `edge-sims` | `signoff sim` of every bench of the ladder at the six corners on the same design, extracted stage, before `ci-edge`, and the stage's `step` bench at ss_hot |
 | `edge-crossings` | `signoff sim` on the extracted stage with a scratch configuration that adds fs_hot, fs_cold and sf_hot: the staircase once at each, and the latch bench with 16 mismatch samples at fs_hot and fs_cold |
@@ -506,7 +513,7 @@ OpenROAD with its flow scripts, the SKY130 kit and `signoff`.
 |---|---|
 | `make staircase` | Netlists the leaves from their schematics, draws the stage, runs the staircase at the typical corner, prints its figures and writes `doc/staircase_tt.png` (set `CORNER=ss_cold` for another corner) |
 | `make layout` | Draws the stage in Magic into `build/layout/` (`stage.mag` with the generated device cells, and `stage.gds`) |
-| `make test` | The project's test command: the measurement and model tests (pytest), then `signoff run` whole on `signoff/crest_ladder_stage.toml` and on `signoff/crest_ladder.toml`, side by side, with their logs printed in that order once both end |
+| `make test` | The project's test command: the measurement and model tests and the drawn stage's thick-oxide spacing check (pytest), then `signoff run` whole on `signoff/crest_ladder_stage.toml` and on `signoff/crest_ladder.toml`, side by side, with their logs printed in that order once both end |
 | `make figures` | Exports the level shifter's schematic to `doc/level_shifter.png` and renders the layout to `doc/stage_layout.png` and `doc/stage_strip.png` (needs Debian's `librsvg2-bin` and `pngquant`) |
 | `make sweep` | Runs the blocks bench at the five corners and the model over codes 1 to 3 and 5 to 80 kHz, and writes `doc/model_sweep.csv` and `doc/model_sweep.png` (set `RUN=name` to name the run in the table; needs `pngquant`) |
 | `make model-check` | Runs the model bench at tt and then the model against the transistors at code 1 and at 80 kHz, and prints their PRF errors |
@@ -528,8 +535,8 @@ on the pending list.
 | `benches/` | The ngspice testbenches (staircase, startup through the sequencer, testmode, powerdown, latch, blocks, and step for the stage alone), the sequencer's testbenches and the start-up bench's cosimulation top |
 | `crestmeas/` | The measurement that turns a run's waveforms into figures, and the model bench |
 | `signoff/` | The sign-off configurations of the ladder and of the drawn stage, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement, their inputs (`tests/cases/`) and planted faults |
-| `scripts/` | The staircase plot, the layout rendering and the model sweep |
+| `tests/` | pytest tests of the measurement and of the spacing check, their inputs (`tests/cases/`) and planted faults |
+| `scripts/` | The staircase plot, the layout rendering, the model sweep and the thick-oxide spacing check |
 | `doc/` | Datasheet, design review, design failures, the model sweep's table and plots |
 
 ## Documents
