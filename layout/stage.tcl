@@ -141,15 +141,16 @@ proc detector {x0 y0 t dly in} {
   # xi+1.34), so the substrate tap stops 0.2 um short of it on both sides: a thin
   # tap needs 0.18 um to the marker (diff/tap.23) and 0.185 um to the thick
   # n-implant (hvntm.6a). The kit's tap procedure draws the tap 0.12 um past each
-  # end of its box, and the rail's contact at 6.0 would fall in the gap.
-  tap subconn 0.3 0.165 [expr {$xi-1.35}] 0.335
-  tap subconn [expr {$xi+1.66}] 0.165 17.1 0.335
+  # end of its box, and the rail's contacts in the gap are left out.
+  set gap [list [expr {$xi-1.35}] [expr {$xi+1.66}]]
+  tap subconn 0.3 0.165 [lindex $gap 0] 0.335
+  tap subconn [lindex $gap 1] 0.165 17.1 0.335
   box [expr {$x0+0.3}]um [expr {$y0+7.665}]um [expr {$x0+17.1}]um [expr {$y0+7.835}]um
   paint nsc
   box grow e 0.08um; box grow w 0.08um; paint li
   box grow e 0.04um; box grow w 0.04um; paint nsd
   foreach x {0.6 2.2 4.0 6.0 8.0 10.0 12.0 14.0 16.0} {
-    if {$x != 6.0} { c mcon $x 0.25 0.17 0.17 }
+    if {$x < [lindex $gap 0] || $x > [lindex $gap 1]} { c mcon $x 0.25 0.17 0.17 }
     c mcon $x 7.75 0.17 0.17
   }
 

@@ -22,39 +22,29 @@ import sys
 
 import klayout.db as db
 
-DIFF = (65, 20)
-TAP = (65, 44)
-NWELL = (64, 20)
-HVI = (75, 20)
-HVNTM = (125, 20)
-
-RULES = (("diff/tap.23", 0.18), ("hvntm.6a", 0.185))
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "hvi": (75, 20), "hvntm": (125, 20)}
+NEEDED = ("diff", "tap", "hvi", "hvntm")
 
 
-def layer(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def violations(layout, cell):
-    """Each rule's name, its limit and the edge pairs that break it, in um."""
-    diff, tap, nwell = (layer(layout, cell, s) for s in (DIFF, TAP, NWELL))
-    hvi, hvntm = layer(layout, cell, HVI), layer(layout, cell, HVNTM)
-    thin = (diff + tap).merged().outside(hvi)
-    ptap = tap.outside(hvi).not_interacting(nwell)
-    pairs = {
-        "diff/tap.23": (hvi, thin),
-        "hvntm.6a": (hvntm, ptap),
-    }
+def check(layout, cell):
+    """The layers of NEEDED that hold no shape, and each rule's name, its limit and
+    the edge pairs that break it, in um."""
+    shapes = {}
+    for name, (number, datatype) in LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+        shapes[name] = region.merged()
+    empty = [name for name in NEEDED if shapes[name].is_empty()]
+    hvi, tap = shapes["hvi"], shapes["tap"]
+    rules = (
+        ("diff/tap.23", 0.18, hvi, (shapes["diff"] + tap).merged().outside(hvi)),
+        ("hvntm.6a", 0.185, shapes["hvntm"], tap.outside(hvi).not_interacting(shapes["nwell"])),
+    )
     found = []
-    for name, limit in RULES:
-        marker, shapes = pairs[name]
-        dist = int(round(limit / layout.dbu))
-        edges = marker.separation_check(shapes, dist, False, db.Metrics.Euclidian)
+    for name, limit, marker, others in rules:
+        edges = marker.separation_check(others, int(round(limit / layout.dbu)), False, db.Metrics.Euclidian)
         found.append((name, limit, [e.to_dtype(layout.dbu) for e in edges.each()]))
-    return found
+    return empty, found
 
 
 def main(gds, cellname="stage"):
@@ -64,13 +54,12 @@ def main(gds, cellname="stage"):
     if cell is None:
         print(f"hv_rules: no cell {cellname} in {gds}")
         return 2
-    empty = [name for name, spec in (("diff", DIFF), ("tap", TAP), ("hvi", HVI), ("hvntm", HVNTM))
-             if layer(layout, cell, spec).is_empty()]
+    empty, found = check(layout, cell)
     if empty:
         print(f"hv_rules: cell {cellname} has no shapes on {', '.join(empty)}")
         return 2
     bad = 0
-    for name, limit, pairs in violations(layout, cell):
+    for name, limit, pairs in found:
         print(f"{name} (at least {limit} um): {len(pairs)} violations")
         for pair in pairs:
             print(f"  {pair.distance():.3f} um at {pair}")

@@ -23,16 +23,17 @@ def thick_nfet_beside_tap(gap):
     def box(spec, x1, y1, x2, y2):
         cell.shapes(layout.layer(*spec)).insert(db.DBox(x1, y1, x2, y2))
 
-    box(hv_rules.DIFF, 0.185, 0.185, 2.185, 1.765)
-    box(hv_rules.HVI, 0.0, 0.0, 2.37, 1.95)
-    box(hv_rules.HVNTM, 0.0, 0.0, 2.37, 1.95)
-    box(hv_rules.TAP, -4.0, -gap - 0.17, 6.0, -gap)
+    box(hv_rules.LAYERS["diff"], 0.185, 0.185, 2.185, 1.765)
+    box(hv_rules.LAYERS["hvi"], 0.0, 0.0, 2.37, 1.95)
+    box(hv_rules.LAYERS["hvntm"], 0.0, 0.0, 2.37, 1.95)
+    box(hv_rules.LAYERS["tap"], -4.0, -gap - 0.17, 6.0, -gap)
     return layout, cell
 
 
 def counts(gap):
     layout, cell = thick_nfet_beside_tap(gap)
-    return {name: len(pairs) for name, _, pairs in hv_rules.violations(layout, cell)}
+    _, found = hv_rules.check(layout, cell)
+    return {name: len(pairs) for name, _, pairs in found}
 
 
 def test_tap_under_the_marker_is_caught():
@@ -50,12 +51,13 @@ def test_tap_at_the_drawn_gap_passes():
 
 def test_drawn_stage_meets_both_rules():
     assert STAGE_GDS.is_file(), f"{STAGE_GDS} is missing: run make layout"
-    assert hv_rules.main(str(STAGE_GDS), "stage") == 0
     layout = db.Layout()
     layout.read(str(STAGE_GDS))
     cell = layout.cell("stage")
-    found = {name: [str(p) for p in pairs] for name, _, pairs in hv_rules.violations(layout, cell)}
-    assert found == {"diff/tap.23": [], "hvntm.6a": []}
+    assert cell is not None, "no cell stage in the drawn GDS"
+    empty, found = hv_rules.check(layout, cell)
+    assert empty == []
+    assert {name: [str(p) for p in pairs] for name, _, pairs in found} == {"diff/tap.23": [], "hvntm.6a": []}
 
 
 def test_missing_cell_or_layer_is_an_error(tmp_path):
@@ -64,6 +66,6 @@ def test_missing_cell_or_layer_is_an_error(tmp_path):
     layout.write(str(gds))
     assert hv_rules.main(str(gds), "stage") == 2
     assert hv_rules.main(str(gds), "case") == 0
-    cell.clear(layout.find_layer(*hv_rules.HVI))
+    cell.clear(layout.find_layer(*hv_rules.LAYERS["hvi"]))
     layout.write(str(gds))
     assert hv_rules.main(str(gds), "case") == 2
